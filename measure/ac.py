@@ -16,11 +16,17 @@ must reach from below f0/100 to above 4 f0 at every code.
 For the gain A = 1 + code, the f0 ratio of a code is f0(A) / (A f0(1)), and
 f0_ratio_worst is the ratio of codes 1 to 7 that lies farthest from 1, with
 its side kept. passband_error_db is the worst deviation from 0 dB of LP at
-f0/100, BP at f0 and HP at 4 f0 over every code.
+f0/100, BP at f0 and HP at 4 f0 over every code. lp_stopband_db is the
+highest LP gain at 10 f0, hp_peak_db the highest HP gain anywhere above f0
+in the sweep, and bp_low_db the highest BP gain at f0/100, each over every
+code (an ideal section of Q = 0.707 gives -40 dB, 0 dB and -37 dB). The
+sweep must then reach 10 f0 too. A run whose operating point fell back to a
+transient gives no figures.
 """
 
 import numpy as np
 
+from measure import oplog
 from measure.reader import MeasureError, read_table, report
 from measure.tone import resample
 
@@ -95,9 +101,13 @@ class Response:
 
 
 def measure(folder):
+    oplog.check(folder)
     f0 = {}
     q = {}
     passband = []
+    stopband = []
+    hp_peak = []
+    bp_low = []
     for code in CODES:
         filename = f"ac_code{code}.data"
         data = read_table(folder, filename, "frequency", complex_vectors=["lp", "bp", "hp"])
@@ -107,6 +117,10 @@ def measure(folder):
         q[code] = response.magnitude("lp", f0[code]) / reference
         for name, frequency in (("lp", f0[code] / 100), ("bp", f0[code]), ("hp", 4 * f0[code])):
             passband.append(abs(20 * np.log10(response.magnitude(name, frequency))))
+        stopband.append(20 * np.log10(response.magnitude("lp", 10 * f0[code])))
+        bp_low.append(20 * np.log10(response.magnitude("bp", f0[code] / 100)))
+        above = response.frequency > f0[code]
+        hp_peak.append(20 * np.max(response.magnitudes["hp"][above]))
 
     ratios = [f0[code] / ((1 + code) * f0[0]) for code in CODES if code > 0]
     worst = max(ratios, key=lambda ratio: abs(ratio - 1))
@@ -119,6 +133,9 @@ def measure(folder):
         ("q_min", min(q.values())),
         ("q_max", max(q.values())),
         ("passband_error_db", max(passband)),
+        ("lp_stopband_db", max(stopband)),
+        ("hp_peak_db", max(hp_peak)),
+        ("bp_low_db", max(bp_low)),
     ]
     return figures
 

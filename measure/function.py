@@ -10,6 +10,7 @@ must be at most 1/40 of the tone period inside both windows.
 
 import math
 
+from measure import oplog
 from measure.reader import MeasureError, RunLog, read_table, report
 from measure.tone import harmonic_amplitudes
 
@@ -23,6 +24,7 @@ def gain_db(data, tone_hz, start, stop, label):
 
 
 def measure(folder):
+    oplog.check(folder)
     log = RunLog(folder)
     tone_hz = log.value("tone_hz")
     windows = {}

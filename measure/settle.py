@@ -11,6 +11,7 @@ linearly between samples.
 
 import numpy as np
 
+from measure import oplog
 from measure.reader import MeasureError, RunLog, read_table, report
 
 NODES = ["n1p", "n1n", "n2p", "n2n"]
@@ -39,6 +40,7 @@ def settled_at(time, error, band, ramp_end, label):
 
 
 def measure(folder):
+    oplog.check(folder)
     log = RunLog(folder)
     ramp_end = log.value("ramp_end_s")
     target = log.value("vcm_target_v")

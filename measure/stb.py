@@ -53,6 +53,7 @@ import re
 
 import numpy as np
 
+from measure import oplog
 from measure.reader import MeasureError, RunLog, read_table, report
 
 NAME = re.compile(r"^stb_(\w+)\.data$")
@@ -122,6 +123,7 @@ def read_groups(log):
 
 
 def measure(folder):
+    oplog.check(folder)
     log = RunLog(folder)
     groups = read_groups(log)
     paths = sorted(glob.glob(os.path.join(folder, "stb_*.data")))

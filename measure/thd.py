@@ -8,6 +8,7 @@ may vary, but it must be at most 1/40 of the tone period.
 
 import math
 
+from measure import oplog
 from measure.reader import MeasureError, RunLog, read_table, report
 from measure.tone import harmonic_amplitudes
 
@@ -15,6 +16,7 @@ HARMONICS = range(1, 11)
 
 
 def measure(folder):
+    oplog.check(folder)
     log = RunLog(folder)
     tone_hz = log.value("tone_hz")
     start = log.value("thd_from_s")

@@ -101,6 +101,7 @@ class AcTest(FolderTest):
     frequency = np.logspace(2, 8, 601)
 
     def write_codes(self, poles, qs, lp_gain=None, bp_gain=None, hp_gain=None):
+        write_log(self.folder, {})
         for code in range(8):
             x = self.frequency / poles[code]
             write_data(os.path.join(self.folder, f"ac_code{code}.data"), ("frequency", self.frequency), [
@@ -175,6 +176,46 @@ class AcTest(FolderTest):
         self.write_codes(*self.nominal())
         os.remove(os.path.join(self.folder, "ac_code4.data"))
         self.assertFails("ac", "ac_code4.data")
+
+    def test_stop_band_and_peaks(self):
+        poles, qs = self.nominal()
+        self.write_codes(poles, qs)
+        figures = self.measured("ac")
+        f0 = expected_f0(1, qs[0])
+        self.assertAlmostEqual(figures["lp_stopband_db"], 20 * math.log10(abs(lowpass(10 * f0, qs[0]))), delta=0.01)
+        self.assertAlmostEqual(figures["lp_stopband_db"], -40, delta=0.3)
+        self.assertAlmostEqual(figures["bp_low_db"], 20 * math.log10(abs(bandpass(f0 / 100, qs[0]))), delta=0.01)
+        self.assertAlmostEqual(figures["hp_peak_db"], 0, delta=0.01)
+
+    def test_worst_stop_band_and_peaks_in_both_orders(self):
+        poles, qs = self.nominal()
+        for high, low in ((2, 6), (6, 2)):
+            flat = 0.03 * np.exp(-1j * 0.2)
+            self.write_codes(poles, qs, lp_gain={high: 1 + flat * (1 - self.frequency ** 2 / poles[high] ** 2
+                                                                  + 1j * self.frequency / poles[high] / qs[high]),
+                                                low: 0.5},
+                             hp_gain={high: 1.2, low: 1.1}, bp_gain={low: 3, high: 2})
+            figures = self.measured("ac")
+            # the flat part moves f0 of that code by well under 1%, which the tolerance covers
+            f0_high = expected_f0(poles[high], qs[high])
+            expected = 20 * math.log10(abs(lowpass(10 * f0_high / poles[high], qs[high]) + flat))
+            self.assertAlmostEqual(figures["lp_stopband_db"], expected, delta=0.3)
+            self.assertGreater(expected, -34)
+            self.assertAlmostEqual(figures["hp_peak_db"], 20 * math.log10(1.2), delta=0.01)
+            f0 = expected_f0(1, qs[0])
+            self.assertAlmostEqual(figures["bp_low_db"], 20 * math.log10(3 * abs(bandpass(f0 / 100, qs[0]))),
+                                   delta=0.01)
+
+    def test_transient_operating_point(self):
+        self.write_codes(*self.nominal())
+        with open(os.path.join(self.folder, "run.log"), "a") as log:
+            log.write("Note: Transient op started\nNote: Transient op finished successfully\n")
+        self.assertFails("ac", "transient")
+
+    def test_missing_log(self):
+        self.write_codes(*self.nominal())
+        os.remove(os.path.join(self.folder, "run.log"))
+        self.assertFails("ac", "run.log")
 
     def test_garbled_files(self):
         path = os.path.join(self.folder, "ac_code2.data")
@@ -445,3 +486,61 @@ class StbTest(FolderTest):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StagesTest(FolderTest):
+    frequency = np.logspace(3, 7.3, 400)
+    pole = 900e3
+    # single-pole lags of each stage, and zeros of the two leads, in Hz
+    poles = {"cf1": 10e6, "daca1": 30e6, "cf2": 12e6, "daca2": 35e6, "cf3": 14e6}
+    zeros = {"lead1": 5e6, "lead2": 7e6}
+
+    def write_stages(self, daca_sign=-1, drop=None):
+        f = self.frequency
+        jw = 2j * np.pi * f
+        lag = {name: 1 / (1 + 1j * f / fp) for name, fp in self.poles.items()}
+        lead = {name: 1 + 1j * f / fz for name, fz in self.zeros.items()}
+        x1 = 0.3e-6 * np.exp(0.4j) * np.ones_like(f)
+        cf1 = x1 * lag["cf1"]
+        daca1 = daca_sign * 8 * cf1 * lag["daca1"]
+        capacitor1 = -daca1 / (jw * 5e-12)
+        n1 = capacitor1 * lead["lead1"]
+        x2 = n1 / 180e3
+        cf2 = x2 * lag["cf2"]
+        daca2 = daca_sign * 8 * cf2 * lag["daca2"]
+        capacitor2 = -daca2 / (jw * 5e-12)
+        n2 = capacitor2 * lead["lead2"]
+        x3 = n2 / 360e3
+        cf3 = x3 * lag["cf3"]
+        x = f / self.pole
+        columns = [("lp", lowpass(x, 0.7)), ("bp", bandpass(x, 0.7)), ("hp", highpass(x, 0.7)),
+                   ("x1", x1), ("cf1", cf1), ("daca1", daca1), ("r1in", x2), ("x2", x2), ("cf2", cf2),
+                   ("daca2", daca2), ("x3", x3), ("cf3", cf3),
+                   ("n1", n1), ("z1", n1 - capacitor1), ("n2", n2), ("z2", n2 - capacitor2)]
+        write_data(os.path.join(self.folder, "stages.data"), ("frequency", f),
+                   [column for column in columns if column[0] != drop])
+        write_log(self.folder, {})
+
+    def test_known_stage_phases(self):
+        self.write_stages()
+        figures = self.measured("stages")
+        f0 = expected_f0(self.pole, 0.7)
+        self.assertAlmostEqual(figures["stages_f0_khz"], f0 / 1e3, delta=1e-3 * f0 / 1e3)
+        for name, fp in self.poles.items():
+            self.assertAlmostEqual(figures[f"{name}_rad"], -math.atan(f0 / fp), delta=1e-4, msg=name)
+        for name, fz in self.zeros.items():
+            self.assertAlmostEqual(figures[f"{name}_rad"], math.atan(f0 / fz), delta=1e-4, msg=name)
+        for name in ("int1", "int2", "r1", "r2"):
+            self.assertAlmostEqual(figures[f"{name}_rad"], 0, delta=1e-6, msg=name)
+        segment1 = -sum(math.atan(f0 / self.poles[name]) for name in ("cf1", "daca1", "cf2"))
+        self.assertAlmostEqual(figures["segment1_rad"], segment1, delta=2e-4)
+        self.assertAlmostEqual(figures["lead_product"],
+                               math.atan(f0 / 5e6) * math.atan(f0 / 7e6), delta=1e-4)
+
+    def test_daca_of_the_wrong_sign(self):
+        self.write_stages(daca_sign=1)
+        self.assertFails("stages", "ideal sign")
+
+    def test_missing_vector(self):
+        self.write_stages(drop="daca2")
+        self.assertFails("stages", "daca2")
