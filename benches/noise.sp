@@ -9,17 +9,23 @@ xdut inp inn lpp lpn bpp bpn hpp hpn b0 b1 b2 iref vdd 0 denbi
 iinp half inp dc 0 ac 0.5u
 iinn half inn dc 0 ac 0.5u 180
 
-.control
-* 1 ua peak differential in the passband, as volts across the loads
-ac lin 1 1k 1k
-let signal_rms = mag(v(lpp_load) - v(lpn_load))/sqrt(2)
-let signal_v = signal_rms
+* the differential lp pin current as a voltage, 1 v per a; .noise takes only a voltage as its output
+hlp lp_current 0 poly(2) vslpp vslpn 0 1 -1
 
-* ngspice's noise2 plot integrates over exactly the swept band
-noise v(lpp_load, lpn_load) iinp dec 20 1k 1meg
+.control
+set wr_vecnames
+set wr_singlescale
+
+* 1 ua peak differential in the passband
+ac lin 1 1k 1k
+let signal_rms = mag(v(lp_current))/sqrt(2)
+
+* noise2 integrates over exactly the swept band; one summary gives each device's share
+noise v(lp_current) iinp dec 20 1k 1meg 1000
 setplot noise2
-let noise_v = onoise_total
-let snr_db = 20*log10(ac1.signal_v/noise_v)
-print snr_db
+let lp_noise_na = onoise_total*1e9
+let snr_db = 20*log10(ac1.signal_rms/onoise_total)
+print lp_noise_na snr_db
+print all > noise_shares.txt
 .endc
 .end

@@ -16,9 +16,8 @@ vtie_daca2 a2s a2p 0
 .probe i(xcf1p,3) i(xdaca1,5) i(xcf2p,3) i(xcf2p,5) i(xdaca2,5) i(xcf3p,4)
 .probe i(xr1p1,1) i(xr1p2,2) i(xr2p1,1) i(xr2p4,2)
 
-.nodeset v(iref)=0.4 v(vbn)=0.4 v(vbnc)=0.55 v(vbp)={vdd-0.6} v(vbpc)={vdd-0.7}
-+ v(xcmfb1.vi)=0.4 v(xcmfb2.vi)=0.4 v(xcmfb1.vz)=0.4 v(xcmfb2.vz)=0.4 v(cmc1)=0.39 v(cmc2)=0.39
-+ v(n1p)={vdd/2} v(n1n)={vdd/2} v(n2p)={vdd/2} v(n2n)={vdd/2}
+
+.include benches/start_top.sp
 
 iinp half inp dc 0 ac 0.5u
 iinn half inn dc 0 ac 0.5u 180

@@ -1,10 +1,14 @@
+import os
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from mc_report import worst_of  # noqa: E402
+from noise_report import shares  # noqa: E402
+from guesses import core_node, last_point  # noqa: E402
 from measure.reader import MeasureError  # noqa: E402
 
 
@@ -29,6 +33,80 @@ class WorstSample(unittest.TestCase):
     def test_no_samples_fails(self):
         with self.assertRaises(MeasureError):
             worst_of({})
+
+
+class NoiseShares(unittest.TestCase):
+    def write(self, text):
+        handle, path = tempfile.mkstemp(suffix=".txt")
+        with os.fdopen(handle, "w") as output:
+            output.write(text)
+        self.addCleanup(os.remove, path)
+        return path
+
+    def test_device_totals_in_both_orders(self):
+        devices = [("n.xdut.xa.nsg13_lv_pmos", 2e-9), ("n.xdut.xb.nsg13_lv_nmos", 1e-9)]
+        for order in (devices, devices[::-1]):
+            lines = ["onoise_total = 3e-09"]
+            for name, value in order:
+                lines += [f"onoise_total_{name} = {value}", f"onoise_total_{name}_id = {value * 0.8}",
+                          f"onoise_total_{name}_1overf = {value * 0.6}"]
+            total, found = shares(self.write("\n".join(lines) + "\n"))
+            self.assertEqual(total, 3e-9)
+            self.assertEqual(found, dict(devices))
+
+    def test_missing_total_fails(self):
+        path = self.write("onoise_total_n.x1.nsg13_lv_pmos = 1e-9\nonoise_total_n.x1.nsg13_lv_pmos_id = 1e-9\n")
+        with self.assertRaises(MeasureError):
+            shares(path)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(MeasureError):
+            shares(self.write("onoise_total = 3e-09\nonoise_total_n.x1 = abc\n"))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            shares("/nonexistent/noise_shares.txt")
+
+
+RAW = """Title: ramp
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xdut.xcore.n1p)\tvoltage
+\t2\ti(vdd)\tcurrent
+Values:
+ 0\t3.99e-04
+\t5.0e-01
+\t-1.0e-04
+ 1\t4.00e-04
+\t5.4e-01
+\t-2.0e-04
+"""
+
+
+class RampPoint(unittest.TestCase):
+    def write(self, text):
+        handle, path = tempfile.mkstemp(suffix=".raw")
+        with os.fdopen(handle, "w") as output:
+            output.write(text)
+        self.addCleanup(os.remove, path)
+        return path
+
+    def test_last_point_voltages_only(self):
+        self.assertEqual(last_point(self.write(RAW)), {"xdut.xcore.n1p": 0.54})
+
+    def test_cut_off_point_fails(self):
+        with self.assertRaises(SystemExit):
+            last_point(self.write(RAW.rsplit("\n", 2)[0] + "\n"))
+
+    def test_core_nodes(self):
+        self.assertEqual(core_node("xdut.xcore.xcf1p.g"), "xcf1p.g")
+        self.assertIsNone(core_node("xdut.xcore.xcf1p.xmp1.nsg13_lv_pmos.di"))
+        self.assertIsNone(core_node("xdut.xcore.xr1p1.nr1.i1"))
+        self.assertIsNone(core_node("inp"))
 
 
 if __name__ == "__main__":
