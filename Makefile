@@ -16,7 +16,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 
 .PHONY: all setup deps netlist rtl reset-test ctrl-tran sim mc test unit signoff layout drc lvs pex model datasheet clean check-corner
 
-all: netlist rtl
+all: netlist rtl layout
 
 # system packages, then the python packages that the project imports
 setup:
@@ -68,7 +68,22 @@ mc: check-corner netlist
 	  'scripts/run benches/ac.sp $(BUILD)/mc/$(CORNER)_$(VDD)_$(TEMP)/seed{} $(CORNER) $(VDD) $(TEMP) {}' || true
 	PYTHONPATH=. $(PYTHON) scripts/mc_report.py $(BUILD)/mc/$(CORNER)_$(VDD)_$(TEMP) $(SEEDS)
 
-layout drc lvs pex model datasheet:
+# the drawn daca; magic reads no terminal, so a script error ends the run with no gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/daca.gds
+
+$(BUILD)/layout/daca.gds: layout/daca.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/daca.tcl </dev/null >$(@D)/daca.log 2>&1 || true
+	@if grep -qiE '^(error|invalid|can.t|wrong)' $(@D)/daca.log || [ ! -s $@ ]; then cat $(@D)/daca.log >&2; rm -f $@; exit 1; fi
+	@grep '^daca:' $(@D)/daca.log
+
+drc lvs pex: layout netlist
+	signoff run signoff/daca.toml --only $@
+
+model datasheet:
 	@echo "make $@: this part of DENBI is not built yet (listed in signoff/pending)" >&2; exit 1
 
 unit: ctrl-tran reset-test
