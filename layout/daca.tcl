@@ -30,6 +30,9 @@ set switch_pitch 2.8
 # mirror image about the centre with p and n swapped; 4 = units 4 to 7, 2 = units 2 and 3
 set pattern {4p 4n 4p 4n 2n 2p ip 1p 0p 0n 1n in 2p 2n 4n 4p 4n 4p}
 
+# code bit that steers each unit; unit 0 is always on
+set steering {{} 0 1 1 2 2 2 2}
+
 drc off
 load daca
 units microns
@@ -199,17 +202,21 @@ set sink_y [expr {$rail_low + 1.0 + $sink_l / 2.0 + 0.34}]
 set sink_top [expr {$sink_y + $sink_l / 2.0 + 0.34}]
 set ncas_y [expr {$sink_top + 1.2 + $ncas_w / 2.0 + 0.275}]
 set channel [expr {$ncas_y + $ncas_w / 2.0 + 0.275 + 1.0}]
-set slots {noff2 noff1 noff0 non2 non1 non0 vbnc vdd b0 b0n b1 b1n b2 b2n inn inp outn outp vss
+# the code lines run over the switches only, so the inputs share their slots under the array;
+# inputs and outputs keep a free slot or a supply between them
+set slots {noff2 noff1 noff0 non2 non1 non0 vbnc vdd b0 {b0n inn} b1 {b1n inp} b2 b2n outn vss outp
     poff2 poff1 poff0 pon2 pon1 pon0 vbpc}
-foreach net $slots {
-    set track($net) $channel
+foreach nets $slots {
+    foreach net $nets {set track($net) $channel}
     set channel [expr {$channel + $slot}]
 }
 set pcas_y [expr {$channel + 0.85 + $pcas_w / 2.0 + 0.275}]
 set bar [expr {$pcas_y + $pcas_w / 2.0 + 0.405 + 0.8}]
 set unit_y [expr {$bar + 0.8 + $unit_w / 2.0 + 0.405}]
+# a vdd line between the two gate lines, which run side by side across the array
 set track(gn) [expr {$unit_y + $unit_w / 2.0 + 1.1}]
-set track(gp) [expr {$track(gn) + $slot}]
+set track(shield) [expr {$track(gn) + $slot}]
+set track(gp) [expr {$track(shield) + $slot}]
 set rail_vdd [expr {$track(gp) + 1.2}]
 set load_y [expr {$rail_vdd + 1.1 + $load_w / 2.0 + 0.405}]
 set track(g) [expr {$load_y + $load_w / 2.0 + 0.3 + 0.9}]
@@ -256,7 +263,7 @@ for {set c 0} {$c <= $last} {incr c} {
     } else {
         set name XMU$unit$H
         set cascode XMUO$unit$H
-        set bit [lindex {{} 0 1 1 2 2 2 2} $unit]
+        set bit [lindex $steering $unit]
         set gates [expr {$unit == 0 ? {vbpc {}} : [list pon$bit poff$bit]}]
     }
     device $name sg13_lv_pmos $unit_w $unit_l 1 top $x $unit_y
@@ -306,7 +313,7 @@ for {set c 0} {$c <= $last} {incr c} {
     } else {
         set name XMR$unit$H
         set cascode XMRO$unit$H
-        set bit [lindex {{} 0 1 1 2 2 2 2} $unit]
+        set bit [lindex $steering $unit]
         set gates [expr {$unit == 0 ? {vbnc {}} : [list non$bit noff$bit]}]
         set gate vcmc
     }
@@ -409,7 +416,8 @@ via via1 $strap(vss) $rail_high
 rise $strap(vdd) $track(vdd) $rail_vdd
 via via1 $strap(vdd) $rail_vdd
 rise $strap(vbn) $track(vbn.low) $track(vbn.high)
-foreach {key net} {vss vss vdd vdd vbn.low vbn vbn.high vbn} {
+lappend reach(shield) [expr {[column $last] + 1.0}]
+foreach {key net} {vss vss vdd vdd shield vdd vbn.low vbn vbn.high vbn} {
     via via2 $strap($net) $track($key)
     lappend reach($key) $strap($net)
 }
