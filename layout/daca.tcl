@@ -1,4 +1,4 @@
-# daca layout, both halves; run from the project root with magic -dnull -noconsole
+# run from the project root by make layout
 
 # regulating amplifier, per half
 set load_w 1.5
@@ -94,10 +94,11 @@ proc device {name type w l nf contact x y {orient N}} {
         lappend xs $px
         lappend ys $py
     }
-    select cell $name
     move to {*}[fmt [expr {$x + [tcl::mathfunc::min {*}$xs]}] [expr {$y + [tcl::mathfunc::min {*}$ys]}]]
     select clear
 
+    # the generator stops the diffusion strips 0.07 um inside the channel width, and the gate via
+    # sits 0.1 um outside the poly contact so that its metal1 square clears the strips
     set half [expr {double($w) / $nf / 2 - 0.07}]
     set term($name,D) {}
     set term($name,S) {}
@@ -194,7 +195,7 @@ set columns [llength $units]
 set last [expr {$columns + 1}]
 set middle [expr {([column 0] + [column $last]) / 2.0}]
 
-# rows from the bottom up
+# rows from the bottom up; 0.275, 0.34 and 0.405 um are the generator's outline beyond w/2 or l/2
 set track(vbn.low) 0.3
 set track(vcmc) 0.9
 set rail_low 2.0
@@ -237,7 +238,6 @@ foreach half {p n} {
 
 # left edge straps and the switch block on the right
 set amp_left [expr {min([column 0], $middle - $pitch * (2 * $load_count - 0.5), $middle - $pitch * ($tail_count - 0.5))}]
-set amp_right [expr {2 * $middle - $amp_left}]
 set strap(vbn) [expr {$amp_left - 2.4}]
 set strap(vdd) [expr {$amp_left - 3.0}]
 set strap(vss) [expr {$amp_left - 3.6}]
@@ -340,21 +340,22 @@ for {set c 0} {$c <= $last} {incr c} {
     }
 }
 
-# code switches and bit inverters, pmos over the channel and nmos under it
+# code switches and bit inverters, pmos over the channel and nmos under it, offset by half a
+# pitch so that no two of their legs into the channel share a column
 set switches {}
 foreach b {0 1 2} {
     lappend switches \
-        [list XMBP$b pmos b${b}n b$b vdd XMBN$b b${b}n b$b vss] \
-        [list XMSAP$b pmos pon$b b${b}n vbpc XMSAN$b pon$b b$b vbpc] \
-        [list XMSAU$b pmos pon$b b$b vdd XMSBN$b poff$b b${b}n vbpc] \
-        [list XMSBP$b pmos poff$b b$b vbpc XMSCN$b non$b b$b vbnc] \
-        [list XMSBU$b pmos poff$b b${b}n vdd XMSCD$b non$b b${b}n vss] \
-        [list XMSCP$b pmos non$b b${b}n vbnc XMSDN$b noff$b b${b}n vbnc] \
-        [list XMSDP$b pmos noff$b b$b vbnc XMSDD$b noff$b b$b vss]
+        [list XMBP$b b${b}n b$b vdd XMBN$b b${b}n b$b vss] \
+        [list XMSAP$b pon$b b${b}n vbpc XMSAN$b pon$b b$b vbpc] \
+        [list XMSAU$b pon$b b$b vdd XMSBN$b poff$b b${b}n vbpc] \
+        [list XMSBP$b poff$b b$b vbpc XMSCN$b non$b b$b vbnc] \
+        [list XMSBU$b poff$b b${b}n vdd XMSCD$b non$b b${b}n vss] \
+        [list XMSCP$b non$b b${b}n vbnc XMSDN$b noff$b b${b}n vbnc] \
+        [list XMSDP$b noff$b b$b vbnc XMSDD$b noff$b b$b vss]
 }
 set x $switch_x
 foreach entry $switches {
-    lassign $entry pname - pd pg ps nname nd ng ns
+    lassign $entry pname pd pg ps nname nd ng ns
     set pw [expr {[string match XMBP* $pname] ? $inverter_pw : $switch_w}]
     device $pname sg13_lv_pmos $pw $switch_l 1 bottom $x [expr {$pcas_y - $pcas_w / 2.0 + $pw / 2.0}]
     foreach pin {D G S} net [list $pd $pg $ps] {drop $pname $pin $net}
