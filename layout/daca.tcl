@@ -214,14 +214,14 @@ foreach nets $slots {
 set pcas_y [expr {$channel + 0.85 + $pcas_w / 2.0 + 0.275}]
 set bar [expr {$pcas_y + $pcas_w / 2.0 + 0.405 + 0.8}]
 set unit_y [expr {$bar + 0.8 + $unit_w / 2.0 + 0.405}]
-# a vdd line between the two gate lines, which run side by side across the array
+# the gate lines run side by side across the array, so they are kept three slots apart and
+# away from the rail; a vdd line between them added more to each than the coupling it removed
 set track(gn) [expr {$unit_y + $unit_w / 2.0 + 1.1}]
-set track(shield) [expr {$track(gn) + $slot}]
-set track(gp) [expr {$track(shield) + $slot}]
-set rail_vdd [expr {$track(gp) + 1.2}]
+set track(gp) [expr {$track(gn) + 3 * $slot}]
+set rail_vdd [expr {$track(gp) + 2.0}]
 set load_y [expr {$rail_vdd + 1.1 + $load_w / 2.0 + 0.405}]
 set track(g) [expr {$load_y + $load_w / 2.0 + 0.3 + 0.9}]
-set track(load) [expr {$track(g) + $slot}]
+set track(load) [expr {$track(g) + 3 * $slot}]
 set pair_y [expr {$track(load) + 0.9 + $pair_w / $pair_nf / 2.0 + 0.275}]
 set track(vcm) [expr {$pair_y + $pair_w / $pair_nf / 2.0 + 0.275 + 0.9}]
 set track(s) [expr {$track(vcm) + $slot}]
@@ -417,8 +417,7 @@ via via1 $strap(vss) $rail_high
 rise $strap(vdd) $track(vdd) $rail_vdd
 via via1 $strap(vdd) $rail_vdd
 rise $strap(vbn) $track(vbn.low) $track(vbn.high)
-lappend reach(shield) [expr {[column $last] + 1.0}]
-foreach {key net} {vss vss vdd vdd shield vdd vbn.low vbn vbn.high vbn} {
+foreach {key net} {vss vss vdd vdd vbn.low vbn vbn.high vbn} {
     via via2 $strap($net) $track($key)
     lappend reach($key) $strap($net)
 }
