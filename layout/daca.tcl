@@ -204,8 +204,8 @@ set sink_top [expr {$sink_y + $sink_l / 2.0 + 0.34}]
 set ncas_y [expr {$sink_top + 1.2 + $ncas_w / 2.0 + 0.275}]
 set channel [expr {$ncas_y + $ncas_w / 2.0 + 0.275 + 1.0}]
 # the code lines run over the switches only, so the inputs share their slots under the array;
-# inputs and outputs keep a free slot or a supply between them
-set slots {noff2 noff1 noff0 non2 non1 non0 vbnc vdd b0 {b0n inn} b1 {b1n inp} b2 b2n outn vss outp
+# inputs, outputs and the switched gate lines keep a free slot or a supply between them
+set slots {noff2 noff1 noff0 non2 non1 non0 vbnc vdd b0 {b0n inn} b1 {b1n inp} b2 b2n outn vss outp {}
     poff2 poff1 poff0 pon2 pon1 pon0 vbpc}
 foreach nets $slots {
     foreach net $nets {set track($net) $channel}
