@@ -422,17 +422,23 @@ foreach {key net} {vss vss vdd vdd vbn.low vbn vbn.high vbn} {
     lappend reach($key) $strap($net)
 }
 
-# ports, on the ends of their tracks
-foreach key {inp inn outp outn vss vdd vcmc vbn.low vcm sp} {lappend reach($key) $edge}
-foreach key {vbpc vbnc b0 b1 b2 sn} {lappend reach($key) $right}
+# ports, on the ends of their tracks; the inputs and sense pins are labelled where their devices
+# are, since every micron of track on them costs loop margin in the filter
+foreach key {outp outn vss vdd vcmc vbn.low vcm} {lappend reach($key) $edge}
+foreach key {vbpc vbnc b0 b1 b2} {lappend reach($key) $right}
+foreach key {inp inn sp sn} {
+    set x [tcl::mathfunc::min {*}$reach($key)]
+    lappend reach($key) [expr {$x - 0.6}] [expr {$x + 0.6}]
+    set label($key) [expr {$x - 0.5}]
+}
 foreach key [array names reach] {
     set low [tcl::mathfunc::min {*}$reach($key)]
     set high [tcl::mathfunc::max {*}$reach($key)]
     fill metal3 [expr {$low - 0.15}] [expr {$track($key) - 0.15}] [expr {$high + 0.15}] [expr {$track($key) + 0.15}]
 }
-foreach {net key x} [list inp inp $edge inn inn $edge outp outp $edge outn outn $edge vss vss $edge \
-        vdd vdd $edge vcmc vcmc $edge vbn vbn.low $edge vcm vcm $edge sp sp $edge \
-        vbpc vbpc $right vbnc vbnc $right b0 b0 $right b1 b1 $right b2 b2 $right sn sn $right] {
+foreach {net key x} [list inp inp $label(inp) inn inn $label(inn) outp outp $edge outn outn $edge vss vss $edge \
+        vdd vdd $edge vcmc vcmc $edge vbn vbn.low $edge vcm vcm $edge sp sp $label(sp) \
+        vbpc vbpc $right vbnc vbnc $right b0 b0 $right b1 b1 $right b2 b2 $right sn sn $label(sn)] {
     box {*}[fmt [expr {$x - 0.1}] [expr {$track($key) - 0.1}] [expr {$x + 0.1}] [expr {$track($key) + 0.1}]]
     label $net c metal3
 }
