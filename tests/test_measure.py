@@ -544,3 +544,63 @@ class StagesTest(FolderTest):
     def test_missing_vector(self):
         self.write_stages(drop="daca2")
         self.assertFails("stages", "daca2")
+
+
+class MismatchTest(FolderTest):
+    frequency = np.logspace(3, 7.3, 300)
+
+    def write_code(self, code, pole, gains):
+        """Probe currents of both halves whose ratios are the given element gains."""
+        f = self.frequency
+        x = f / pole
+        omega = 2j * np.pi * f
+        columns = [("lp", lowpass(x, 0.7)), ("bp", bandpass(x, 0.7)), ("hp", highpass(x, 0.7))]
+        for half, sign in (("p", 1), ("n", -1)):
+            x2 = sign * 0.3e-6 * np.exp(-0.5j) * np.ones_like(f)
+            x3 = sign * 0.2e-6 * np.exp(-1.2j) * np.ones_like(f)
+            r1 = x2 * 1.01
+            r2 = x3 * 1.02
+            fwd2 = gains["forward"] * x2
+            damp2 = gains["damping"] * x2
+            ret1 = gains["return1"] * r1
+            loop3 = gains["loop"] * x3
+            ret2 = gains["return2"] * r2
+            x1 = sign * 0.5e-6 - damp2 - loop3
+            cf1 = gains["cf1"] * x1
+            daca1 = -gains["daca1"][code] * cf1
+            daca2 = -gains["daca2"][code] * fwd2
+            columns += [(f"cf1{half}", cf1), (f"daca1{half}", daca1), (f"daca2{half}", daca2),
+                        (f"x2{half}", x2), (f"fwd2{half}", fwd2), (f"damp2{half}", damp2), (f"ret1{half}", ret1),
+                        (f"r1{half}", r1), (f"x3{half}", x3), (f"lp3{half}", x3), (f"loop3{half}", loop3),
+                        (f"ret2{half}", ret2), (f"r2{half}", r2),
+                        (f"c1{half}", omega * gains["c1"]), (f"c2{half}", omega * 5e-12),
+                        (f"v1r1{half}", r1 * gains["r1"]), (f"v2r2{half}", r2 * 360e3)]
+        write_data(os.path.join(self.folder, f"mismatch_code{code}.data"), ("frequency", f), columns)
+
+    def write_both(self, **changes):
+        gains = {"cf1": 0.99, "daca1": {0: 1.0, 7: 8 * 0.98}, "daca2": {0: 1.01, 7: 8 * 1.01 * 1.02},
+                 "forward": 0.997, "damping": 1.03, "return1": 0.96, "loop": 1.005, "return2": 0.97,
+                 "c1": 5.1e-12, "r1": 185e3}
+        gains.update(changes)
+        self.write_code(0, 125e3, gains)
+        self.write_code(7, 1e6, gains)
+        write_log(self.folder, {})
+
+    def test_known_gains(self):
+        self.write_both()
+        figures = self.measured("mismatch")
+        expected = {"daca1_ratio": 0.98, "daca2_ratio": 1.02, "daca_pair": 8 * 1.01 * 1.02 / (8 * 0.98),
+                    "cf1_gain": 0.99, "forward_gain": 0.997, "damping_gain": 1.03, "return1_gain": 0.96,
+                    "loop_gain": 1.005, "return2_gain": 0.97, "r_ratio": 185e3 / 360e3, "c_ratio": 1.02,
+                    "f0_ratio": 1.0}
+        for name, value in expected.items():
+            self.assertAlmostEqual(figures[name], value, delta=1e-4 * value, msg=name)
+
+    def test_daca_of_the_wrong_sign(self):
+        self.write_both(daca1={0: -1.0, 7: -8.0})
+        self.assertFails("mismatch", "daca1")
+
+    def test_missing_code(self):
+        self.write_both()
+        os.remove(os.path.join(self.folder, "mismatch_code7.data"))
+        self.assertFails("mismatch", "mismatch_code7.data")
