@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := sim
 
-CELLS := mocf daca cmfb bias
+CELLS := mocf mocf_inner daca cmfb bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
 PYTHON ?= python3

@@ -10,13 +10,13 @@ xdaca2 a2p a2n a2s a2n n2p n2n b0 b1 b2 vcm cmd2 vbn vbnc vbp vbpc vdd vss daca
 * half p: cf1 to daca1 and hp, cf2 to daca2, bp, damping and the r1 return of half n,
 * cf3 to lp, loop and the r2 return of half n
 xcf1p inp x1s a1p hpp spare spare vcm vbn vbnc vbp vbpc vdd vss mocf
-xcf2p x2p x2s a2p bpp inp n1n vcm vbn vbnc vbp vbpc vdd vss mocf
-xcf3p x3p x3s lpp inp n2n spare vcm vbn vbnc vbp vbpc vdd vss mocf
+xcf2p x2p x2s a2p bpp inp n1n vcm vbn vbnc vbp vbpc vdd vss mocf_inner
+xcf3p x3p x3s lpp inp n2n spare vcm vbn vbnc vbp vbpc vdd vss mocf_inner
 
 * half n
 xcf1n inn inn a1n hpn spare spare vcm vbn vbnc vbp vbpc vdd vss mocf
-xcf2n x2n x2n a2n bpn inn n1p vcm vbn vbnc vbp vbpc vdd vss mocf
-xcf3n x3n x3n lpn inn n2p spare vcm vbn vbnc vbp vbpc vdd vss mocf
+xcf2n x2n x2n a2n bpn inn n1p vcm vbn vbnc vbp vbpc vdd vss mocf_inner
+xcf3n x3n x3n lpn inn n2p spare vcm vbn vbnc vbp vbpc vdd vss mocf_inner
 
 * r1 = 2 x 90k, r2 = 4 x 90k, rhigh
 xr1p1 n1p r1p vss rhigh w=1u l=60.7u m=1 b=0
@@ -33,24 +33,22 @@ xr2n3 r2n2 r2n3 vss rhigh w=1u l=60.7u m=1 b=0
 xr2n4 r2n3 x3n vss rhigh w=1u l=60.7u m=1 b=0
 
 * state capacitors, 5 pf over the phase-lead network
-* the lead at n2 sets the f0 ratio; its lag in radians holds over corners, so half of rz2 is rhigh
-* like r2 and half a triode device on vrz, which follows the amplifiers' transconductance
+* both leads are triode devices on vrz, which follows the amplifiers' transconductance like the
+* followers' and dacas' lag; rz1 mostly sets q at code 7 and rz2 the f0 ratio
 xc1p n1p z1p cap_cmim w=57.7u l=57.7u m=1
 xc1n n1n z1n cap_cmim w=57.7u l=57.7u m=1
 xc2p n2p z2p cap_cmim w=57.7u l=57.7u m=1
 xc2n n2n z2n cap_cmim w=57.7u l=57.7u m=1
-xz1p z1p vrz vss vss sg13_lv_nmos w=5u l=4u ng=1 m=1
-xz1n z1n vrz vss vss sg13_lv_nmos w=5u l=4u ng=1 m=1
-xy2p z2p y2p vss rhigh w=1u l=1.6u m=1 b=0
-xz2p y2p vrz vss vss sg13_lv_nmos w=13.3u l=4u ng=1 m=1
-xy2n z2n y2n vss rhigh w=1u l=1.6u m=1 b=0
-xz2n y2n vrz vss vss sg13_lv_nmos w=13.3u l=4u ng=1 m=1
+xz1p z1p vrz vss vss sg13_lv_nmos w=9.5u l=4u ng=1 m=1
+xz1n z1n vrz vss vss sg13_lv_nmos w=9.5u l=4u ng=1 m=1
+xz2p z2p vrz vss vss sg13_lv_nmos w=13u l=4u ng=1 m=1
+xz2n z2n vrz vss vss sg13_lv_nmos w=13u l=4u ng=1 m=1
 
-* x2 and x3 get the 1 pf that the source puts on x1, so that all six followers share one loop design
-xcx2p x2p vss cap_cmim w=25.8u l=25.8u m=1
-xcx2n x2n vss cap_cmim w=25.8u l=25.8u m=1
-xcx3p x3p vss cap_cmim w=25.8u l=25.8u m=1
-xcx3n x3n vss cap_cmim w=25.8u l=25.8u m=1
+* x2 and x3 carry 50 ff more, so that the mocf_inner loop keeps its margin at slow_cold
+xcx2p x2p vss cap_cmim w=5.8u l=5.8u m=1
+xcx2n x2n vss cap_cmim w=5.8u l=5.8u m=1
+xcx3p x3p vss cap_cmim w=5.8u l=5.8u m=1
+xcx3n x3n vss cap_cmim w=5.8u l=5.8u m=1
 
 * dummy load of the spare outputs, near vdd - 0.55 v; the two halves' signals cancel on it
 xsparep spare spare vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=4
