@@ -1,15 +1,15 @@
 # run from the project root by make layout
 
 # regulating amplifier, per half
-set load_w 1.5
-set load_l 2
-set load_count 5
-set pair_w 12
-set pair_l 1
+set load_w 1.8
+set load_l 0.5
+set load_count 3
+set pair_w 8
+set pair_l 0.5
 set pair_nf 2
 set tail_w 3
 set tail_l 8
-set tail_count 10
+set tail_count 27
 
 # unit array and sinks, per half
 set unit_w 1.5

@@ -1,5 +1,10 @@
 * bias and common mode
 xbias iref vcm vbn vbnc vbp vbpc vrz vdd vss bias
+
+* vcm decoupling, 2.4 pf to each rail. every regulating amplifier compares its input with vcm,
+* so the divider alone would carry one loop's disturbance into all the others
+xcvh vdd vcm cap_cmim w=40u l=40u m=1
+xcvl vcm vss cap_cmim w=40u l=40u m=1
 xcmfb1 n1p n1n vcm cmc1 vbn vbp vdd vss cmfb
 xcmfb2 n2p n2n vcm cmc2 vbn vbp vdd vss cmfb
 

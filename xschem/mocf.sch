@@ -141,15 +141,6 @@ C {lab_pin.sym} 1660 340 0 0 {name=q78 lab=vbn}
 C {lab_pin.sym} 1700 370 0 1 {name=q79 lab=vss}
 C {lab_pin.sym} 1700 340 0 1 {name=q80 lab=vss}
 T {as MNIN} 1660 388 0 0 0.16 0.16 {}
-T {vcm decoupling} 1000 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 580 0 0 {name=CVH model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 550 0 1 {name=q81 lab=vdd}
-C {lab_pin.sym} 1040 610 0 1 {name=q82 lab=vcm}
-T {0.3 pF to vdd} 1080 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 720 0 0 {name=CVL model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 690 0 1 {name=q83 lab=vcm}
-C {lab_pin.sym} 1040 750 0 1 {name=q84 lab=vss}
-T {0.3 pF to vss; vcm comes from a 1 Mohm divider, and without it the pairs couple every regulating loop through this line} 1080 720 0 0 0.16 0.16 {}
 T {estimated wire loads} 200 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 240 580 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 240 550 0 1 {name=q85 lab=g}

@@ -188,15 +188,6 @@ C {lab_pin.sym} 2140 340 0 0 {name=q110 lab=vbn}
 C {lab_pin.sym} 2180 370 0 1 {name=q111 lab=vss}
 C {lab_pin.sym} 2180 340 0 1 {name=q112 lab=vss}
 T {as MNIN} 2140 388 0 0 0.16 0.16 {}
-T {vcm decoupling} 1000 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 580 0 0 {name=CVH model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 550 0 1 {name=q113 lab=vdd}
-C {lab_pin.sym} 1040 610 0 1 {name=q114 lab=vcm}
-T {0.3 pF to vdd} 1080 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 720 0 0 {name=CVL model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 690 0 1 {name=q115 lab=vcm}
-C {lab_pin.sym} 1040 750 0 1 {name=q116 lab=vss}
-T {0.3 pF to vss; vcm comes from a 1 Mohm divider, and without it the pairs couple every regulating loop through this line} 1080 720 0 0 0.16 0.16 {}
 T {estimated wire loads} 200 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 240 580 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 240 550 0 1 {name=q117 lab=g}

@@ -6,4 +6,4 @@ Every follower and DACA amplifier compares its input node with vcm, and vcm come
 
 A 100 pF capacitor from vcm to ground in a diagnostic copy of the stb bench (not kept) gave both DACAs the same margin, 46.2 and 46.6 degrees at code 0, and lifted CF1 from 47.8 to 60.7 degrees at code 0 and from 36.4 to 50.3 degrees at code 7 (tt, build/runs/diag2_decouple and build/runs/d1_tt). The 46 degrees left is the DACA cell's own margin with its gate-line pole, and that is mended in the cell (see the note on the DACA phase margin).
 
-The fix is local decoupling. Each mocf, mocf_inner and daca carries 0.3 pF of cap_cmim from vcm to vdd and 0.3 pF from vcm to vss, 4.8 pF on the line in all, which keeps vcm at half the supply at high frequency. The time constant with the divider is near 5 us, which the start-up row has to absorb. A low-impedance vcm from the bias cell would allow smaller capacitors.
+The fix is decoupling on the line. The first fix put 0.3 pF of cap_cmim from vcm to each rail inside every mocf, mocf_inner and daca, 4.8 pF in all. The same capacitance now sits once in the core beside the bias cell (2.4 pF to vdd and 2.4 pF to vss), so that the drawn DACA carries no capacitor of its own, and it keeps vcm at half the supply at high frequency. The time constant with the divider is near 5 us, which the start-up row has to absorb. A low-impedance vcm from the bias cell would allow smaller capacitors.
