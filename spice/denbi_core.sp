@@ -49,6 +49,13 @@ xz1n z1n vrz vss vss sg13_lv_nmos w=9.5u l=4u ng=1 m=1
 xz2p z2p vrz vss vss sg13_lv_nmos w=13u l=4u ng=1 m=1
 xz2n z2n vrz vss vss sg13_lv_nmos w=13u l=4u ng=1 m=1
 
+* the daca inputs carry 20 ff more, which holds the daca loops above 54 degrees at slow_cold
+* with the drawn cell's small input wiring
+xca1p a1p vss cap_cmim w=3.65u l=3.65u m=1
+xca1n a1n vss cap_cmim w=3.65u l=3.65u m=1
+xca2p a2p vss cap_cmim w=3.65u l=3.65u m=1
+xca2n a2n vss cap_cmim w=3.65u l=3.65u m=1
+
 * x2 and x3 carry 50 ff more, so that the mocf_inner loop keeps its margin at slow_cold
 xcx2p x2p vss cap_cmim w=5.8u l=5.8u m=1
 xcx2n x2n vss cap_cmim w=5.8u l=5.8u m=1
