@@ -10,6 +10,7 @@ set pair_nf 2
 set tail_w 3
 set tail_l 8
 set tail_count 27
+set tail_nf 3
 
 # unit array and sinks, per half
 set unit_w 1.5
@@ -54,6 +55,7 @@ proc turn {orient x y} {
         FN {return [list [expr {-$x}] $y]}
         CW {return [list $y [expr {-$x}]]}
         CCW {return [list [expr {-$y}] $x]}
+        FCCW {return [list $y $x]}
     }
 }
 
@@ -86,7 +88,7 @@ proc device {name type w l nf contact x y {orient N}} {
     lassign $shape($def) bbox dx dy step gy
 
     select cell $name
-    switch $orient {FN {sideways} CW {rotate 90} CCW {rotate 270}}
+    switch $orient {FN {sideways} CW {rotate 90} CCW {rotate 270} FCCW {rotate 270; sideways}}
     set xs {}
     set ys {}
     foreach {cx cy} [list [lindex $bbox 0] [lindex $bbox 1] [lindex $bbox 2] [lindex $bbox 3]] {
@@ -195,7 +197,8 @@ set columns [llength $units]
 set last [expr {$columns + 1}]
 set middle [expr {([column 0] + [column $last]) / 2.0}]
 
-# rows from the bottom up; 0.275, 0.34 and 0.405 um are the generator's outline beyond w/2 or l/2
+# rows from the bottom up; 0.275, 0.34 and 0.405 um are the generator's outline beyond w/2 or l/2,
+# and a multi-finger device grows by l + 0.38 um for each finger
 set track(vbn.low) 0.3
 set track(vcmc) 0.9
 set rail_low 2.0
@@ -227,8 +230,11 @@ set track(vcm) [expr {$pair_y + $pair_w / $pair_nf / 2.0 + 0.275 + 0.9}]
 set track(s) [expr {$track(vcm) + $slot}]
 set track(tail) [expr {$track(s) + $slot}]
 set track(vbn.high) [expr {$track(tail) + $slot}]
-set tail_y [expr {$track(vbn.high) + 1.0 + $tail_l / 2.0 + 0.34}]
-set rail_high [expr {$tail_y + $tail_l / 2.0 + 0.34 + 1.0}]
+set tail_half [expr {$tail_nf * ($tail_l + 0.38) / 2.0 + 0.15}]
+# a tap row under the tail keeps the pair within 20 um of a substrate tie (LU.b)
+set rail_tail [expr {$track(vbn.high) + 1.0}]
+set tail_y [expr {$rail_tail + 1.0 + $tail_half}]
+set rail_high [expr {$tail_y + $tail_half + 1.0}]
 foreach half {p n} {
     set track(amp.g$half) $track(g)
     set track(amp.load$half) $track(load)
@@ -236,8 +242,11 @@ foreach half {p n} {
     set track(tail$half) $track(tail)
 }
 
+if {$tail_count % $tail_nf} {error "tail_count $tail_count is no multiple of tail_nf $tail_nf"}
+set tail_devices [expr {$tail_count / $tail_nf}]
+
 # left edge straps and the switch block on the right
-set amp_left [expr {min([column 0], $middle - $pitch * (2 * $load_count - 0.5), $middle - $pitch * ($tail_count - 0.5))}]
+set amp_left [expr {min([column 0], $middle - $pitch * (2 * $load_count - 0.5), $middle - $pitch * ($tail_devices - 0.5))}]
 set strap(vbn) [expr {$amp_left - 2.4}]
 set strap(vdd) [expr {$amp_left - 3.0}]
 set strap(vss) [expr {$amp_left - 3.6}]
@@ -366,13 +375,13 @@ foreach entry $switches {
 }
 set right [expr {$x - $switch_pitch / 2 + 1.0}]
 
-# regulating amplifiers: p left of the centre, n right of it
-foreach half {p n} side {-1 1} {
+# regulating amplifiers: p left of the centre, n right of it and drawn as its mirror image
+foreach half {p n} side {-1 1} flat {FN N} turned {FCCW CCW} {
     set H [string toupper $half]
     for {set k 0} {$k < 2 * $load_count} {incr k} {
         set x [expr {$middle + $side * $pitch * ($k + 0.5)}]
         set name [expr {$k % 2 ? "XMLG" : "XMLX"}][expr {$k / 2}]$H
-        device $name sg13_lv_pmos $load_w $load_l 1 top $x $load_y
+        device $name sg13_lv_pmos $load_w $load_l 1 top $x $load_y $flat
         lassign [lindex $term($name,D) 0] sx - - sy
         fill metal1 [expr {$sx - 0.13}] [expr {$sy - 0.1}] [expr {$sx + 0.13}] [expr {$sy + 0.37}]
         drop $name G amp.[expr {$k % 2 ? "g" : "load"}]$half
@@ -380,17 +389,22 @@ foreach half {p n} side {-1 1} {
         fill metal1 [expr {$sx - 0.13}] $rail_vdd [expr {$sx + 0.13}] [expr {$sy + 0.1}]
     }
     foreach name [list XMAV$H XMAX$H] k {1 2} drain [list amp.g$half amp.load$half] gate [list vcm s$half] {
-        device $name sg13_lv_nmos $pair_w $pair_l $pair_nf top [expr {$middle + $side * $pitch * $k}] $pair_y
+        device $name sg13_lv_nmos $pair_w $pair_l $pair_nf top [expr {$middle + $side * $pitch * $k}] $pair_y $flat
         drop $name D $drain
         drop $name S tail$half
         drop $name G $gate
     }
-    for {set k 0} {$k < $tail_count} {incr k} {
+
+    # tail in multi-finger devices on their side, drains down to the tail track, sources up to the rail
+    for {set k 0} {$k < $tail_devices} {incr k} {
         set x [expr {$middle + $side * $pitch * ($k + 0.5)}]
-        device XMT$k$H sg13_lv_nmos $tail_w $tail_l 1 top $x $tail_y CCW
-        drop XMT$k$H D tail$half [expr {$x + 0.5}]
-        drop XMT$k$H G vbn.high
-        fill metal1 [expr {$x - 1.0}] [expr {$tail_y + $tail_l / 2.0 + 0.1}] [expr {$x + 1.0}] $rail_high
+        set name XMT$k$H
+        device $name sg13_lv_nmos [expr {$tail_w * $tail_nf}] $tail_l $tail_nf top $x $tail_y $turned
+        drop $name D tail$half [expr {$x - $side * 0.6}]
+        drop $name G vbn.high
+        tie $name S $rail_high [expr {$x + $side * 0.6}]
+        set top [lindex [lindex $term($name,S) end] 1]
+        fill metal1 [expr {$x - 1.0}] [expr {$top - 0.09}] [expr {$x + 1.0}] $rail_high
     }
 
     # gate line into the array at its centre
@@ -405,7 +419,7 @@ foreach half {p n} side {-1 1} {
 # rails, wells and straps to the left edge
 set tap_left [expr {$amp_left - 1.5}]
 set tap_right [expr {$right - 0.5}]
-foreach {y tap} [list $rail_low psc $rail_high psc $rail_vdd nsc] {
+foreach {y tap} [list $rail_low psc $rail_tail psc $rail_high psc $rail_vdd nsc] {
     fill metal1 [expr {$strap(vss) - 0.3}] [expr {$y - 0.6}] $right [expr {$y + 0.6}]
     fill $tap $tap_left [expr {$y - 0.22}] $tap_right [expr {$y + 0.22}]
 }
@@ -413,6 +427,7 @@ fill nwell [expr {$tap_left - 0.5}] [expr {$pcas_y - $pcas_w / 2.0 - 0.6}] [expr
     [expr {$load_y + $load_w / 2.0 + 0.6}]
 rise $strap(vss) $rail_low $rail_high
 via via1 $strap(vss) $rail_low
+via via1 $strap(vss) $rail_tail
 via via1 $strap(vss) $rail_high
 rise $strap(vdd) $track(vdd) $rail_vdd
 via via1 $strap(vdd) $rail_vdd
