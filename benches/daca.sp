@@ -8,6 +8,8 @@ iref vdd iref 10u
 rref vdd iref 10meg
 
 xbias iref vcm vbn vbnc vbp vbpc vrz vdd 0 bias
+xcvh vdd vcm cap_cmim w=40u l=40u m=1
+xcvl vcm 0 cap_cmim w=40u l=40u m=1
 xcmfb n1p n1n vcm cmc vbn vbp vdd 0 cmfb
 
 * 0.5 ua into each input in antiphase, through the impedance of a follower output
@@ -17,6 +19,8 @@ rinp inp half 10meg
 cinp inp half 30f
 rinn inn half 10meg
 cinn inn half 30f
+xcap inp 0 cap_cmim w=3.65u l=3.65u m=1
+xcan inn 0 cap_cmim w=3.65u l=3.65u m=1
 
 * sense pins tied to the inputs as in the filter, probes from the outputs into the state nodes
 xdaca inp inn inp inn outp outn b0 b1 b2 vcm cmc vbn vbnc vbp vbpc vdd 0 daca
@@ -27,18 +31,18 @@ vproben outn n1n 0
 * to the other half; its other outputs drive the dummy load of the filter
 xc1p n1p z1p cap_cmim w=57.7u l=57.7u m=1
 xc1n n1n z1n cap_cmim w=57.7u l=57.7u m=1
-xz1p z1p vrz 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=1
-xz1n z1n vrz 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=1
+xz1p z1p vrz 0 0 sg13_lv_nmos w=9.5u l=4u ng=1 m=1
+xz1n z1n vrz 0 0 sg13_lv_nmos w=9.5u l=4u ng=1 m=1
 xr1p1 n1p r1p 0 rhigh w=1u l=60.7u m=1 b=0
 xr1p2 r1p x2p 0 rhigh w=1u l=60.7u m=1 b=0
 xr1n1 n1n r1n 0 rhigh w=1u l=60.7u m=1 b=0
 xr1n2 r1n x2n 0 rhigh w=1u l=60.7u m=1 b=0
-xcx2p x2p 0 cap_cmim w=25.8u l=25.8u m=1
-xcx2n x2n 0 cap_cmim w=25.8u l=25.8u m=1
+xcx2p x2p 0 cap_cmim w=5.8u l=5.8u m=1
+xcx2n x2n 0 cap_cmim w=5.8u l=5.8u m=1
 xw1p n1p 0 cparasitic C=30f
 xw1n n1n 0 cparasitic C=30f
-xcf2p x2p x2p spare spare spare n1n vcm vbn vbnc vbp vbpc vdd 0 mocf
-xcf2n x2n x2n spare spare spare n1p vcm vbn vbnc vbp vbpc vdd 0 mocf
+xcf2p x2p x2p spare spare spare n1n vcm vbn vbnc vbp vbpc vdd 0 mocf_inner
+xcf2n x2n x2n spare spare spare n1p vcm vbn vbnc vbp vbpc vdd 0 mocf_inner
 xsparep spare spare vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=4
 xsparen spare vbn 0 0 sg13_lv_nmos w=2u l=8u ng=1 m=4
 
