@@ -15,8 +15,9 @@ The filter is the two-DACA signal-flow-graph biquad of L. Langhammer and J. Jera
 
 | block | cell | contents |
 |---|---|---|
-| current follower (CF1 to CF3, six) | mocf (xschem) | regulating amplifier driving a PMOS gate line, four cascoded class-A outputs at 1 uA |
-| DACA (two, both halves each) | daca (xschem) | active input, fixed unit and 1, 2, 4 units of 1.5 uA steered by the code, removal sinks on vcmc |
+| input follower (CF1, both halves) | mocf (xschem) | regulating amplifier driving a PMOS gate line, cascoded class-A outputs at 1 uA, input branch with a matched bleed for the source's 1 pF |
+| inner followers (CF2 and CF3, four) | mocf_inner (xschem) | the same structure sized for the small capacitance of X2 and X3 |
+| DACA (two, both halves each) | daca (xschem, drawn in layout/daca.tcl) | active input, fixed unit and 1, 2, 4 units of 1.5 uA steered by the code, removal sinks on vcmc |
 | common-mode feedback (two) | cmfb (xschem) | 20 Mohm rhigh sense resistors, integrator, output on vcmc |
 | bias | bias (xschem) | unit lines, wide-swing cascode gates, vcm, and the vrz servo of the phase-lead devices |
 | filter | denbi (spice/denbi.sp) | the six followers, two DACAs, 5 pF cap_cmim state capacitors over phase-lead networks, R1 = 2 x 90 kohm and R2 = 4 x 90 kohm rhigh per half |
@@ -65,7 +66,7 @@ On a fresh machine with the PDK under PDK_ROOT, from the project's root:
     make setup sim      # installs what the project uses, then the ac bench at tt, 1.2 V, 27 C, code 0
     make setup test     # installs, then the project's tests and signoff run on every configuration
 
-`make sim CORNER=ss VDD=1.08 TEMP=-40 CODE=5` prints f0, Q and the LP, BP and HP gains of that code and writes a picture of the three responses under build/sim/. `make mc CORNER=ss VDD=1.08 TEMP=-40` runs the ac bench over 30 fixed seeds and prints each sample and the worst. A corner name outside tt, ss, ff, sf and fs, or a code outside 0 to 7, stops with a message and simulates nothing. `make layout`, `drc`, `lvs`, `pex`, `model` and `datasheet` say that the part is not built yet and fail.
+`make sim CORNER=ss VDD=1.08 TEMP=-40 CODE=5` prints f0, Q and the LP, BP and HP gains of that code and writes a picture of the three responses under build/sim/. `make mc CORNER=ss VDD=1.08 TEMP=-40` runs the ac bench over 30 fixed seeds and prints each sample and the worst. A corner name outside tt, ss, ff, sf and fs, or a code outside 0 to 7, stops with a message and simulates nothing. `make layout` draws the DACA with Magic under build/layout, and `make drc`, `make lvs` and `make pex` run signoff's layout checks on it and print their result. `make model` and `make datasheet` say that the part is not built yet and fail.
 
 ## Ports
 
@@ -91,10 +92,11 @@ On a fresh machine with the PDK under PDK_ROOT, from the project's root:
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells mocf, daca, cmfb and bias; `make netlist` writes their SPICE netlists to build/netlist |
-| spice | the filter's top level |
+| xschem | leaf cells mocf, mocf_inner, daca, cmfb and bias; `make netlist` writes their SPICE netlists to build/netlist |
+| layout | the DACA's Magic script, drawn with the kit's device generators |
+| spice | the filter's top level and its core of instances |
 | rtl | denbi_ctrl; `make rtl` synthesises it to the kit's standard cells for the analog benches |
 | benches | plain ngspice testbenches of the filter, and block benches under benches/blocks |
 | measure | the project's measurements (f0 and Q, THD, settling, loop gain, gain error), with tests under tests |
-| signoff | the signoff configuration, the locked limits and the pending list |
-| doc | the design review table and a note on every design failure met |
+| signoff | the signoff configurations of the filter and of the drawn DACA, the locked limits and the pending list |
+| doc | the design review table, a note on every design failure met (doc/notes), the layout picture |
