@@ -4,6 +4,13 @@ Reads noise_shares.txt, which benches/noise.sp writes from ngspice's noise2
 plot (one integrated figure per device and per noise source in it), and
 prints the devices with the largest integrated output noise, each with its
 share of the total noise power.
+
+A device's noise is the quadrature sum of its sources. The per-device
+totals that ngspice-45 prints for OSDI devices do not match their sources
+(1.6 times their power for a DACA input transistor), while the sources alone
+add up to onoise_total, so those totals are not used. Source names can hold
+spaces (the rhigh model's "body thermal noise"), and a PSP transistor has two
+sources named "flicker".
 """
 
 import re
@@ -12,9 +19,11 @@ from pathlib import Path
 
 from measure.reader import MeasureError
 
-LINE = re.compile(r"^onoise_total(?:_(\S+))?\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^onoise_total(?:_(.+?))?\s*=\s*(\S+)\s*$")
+# the sources must add up to the total within this fraction of its power
+TOLERANCE = 0.01
 # ngspice adds the device's model subcircuit to each name
-MODEL_SUFFIX = re.compile(r"\.nsg13_lv_[np]mos$|\.nr\d$")
+MODEL_SUFFIX = re.compile(r"\.nsg13_lv_[np]mos$|\.nr\d+$")
 
 
 def shares(path):
@@ -24,7 +33,7 @@ def shares(path):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
     total = None
-    entries = {}
+    entries = []
     for line in text.splitlines():
         match = LINE.match(line)
         if not match:
@@ -37,15 +46,30 @@ def shares(path):
         if name is None:
             total = value
         else:
-            entries[name] = value
+            entries.append((name, value))
     if total is None or total <= 0:
         raise MeasureError(f"{path} has no positive onoise_total")
-    # a device's total is the entry whose name prefixes its sources' entries
-    devices = {name: value for name, value in entries.items()
-               if any(other.startswith(name + "_") for other in entries)}
+
+    # a device's own line is the one whose name, followed by _, begins its sources' names
+    names = {name for name, _ in entries}
+    owners = {}
+    for name in names:
+        cuts = [index for index, character in enumerate(name) if character == "_" and name[:index] in names]
+        if cuts:
+            owners[name] = name[:cuts[-1]]
+    devices = set(owners.values())
     if not devices:
         raise MeasureError(f"{path} lists no device contributions")
-    return total, devices
+    power = {}
+    for name, value in entries:
+        if name in devices:
+            continue
+        owner = owners.get(name, name)
+        power[owner] = power.get(owner, 0.0) + value ** 2
+    if abs(sum(power.values()) / total ** 2 - 1) > TOLERANCE:
+        raise MeasureError(f"{path}: the noise sources add up to {sum(power.values()) ** 0.5:.4g}, "
+                           f"not to onoise_total {total:.4g}")
+    return total, {device: value ** 0.5 for device, value in power.items()}
 
 
 def main(path, count):

@@ -43,16 +43,37 @@ class NoiseShares(unittest.TestCase):
         self.addCleanup(os.remove, path)
         return path
 
-    def test_device_totals_in_both_orders(self):
+    def test_sources_in_both_orders(self):
+        # the device lines are wrong on purpose, as ngspice-45 prints them for osdi devices
         devices = [("n.xdut.xa.nsg13_lv_pmos", 2e-9), ("n.xdut.xb.nsg13_lv_nmos", 1e-9)]
         for order in (devices, devices[::-1]):
-            lines = ["onoise_total = 3e-09"]
+            lines = ["onoise_total = 2.2360679775e-09"]
             for name, value in order:
-                lines += [f"onoise_total_{name} = {value}", f"onoise_total_{name}_id = {value * 0.8}",
-                          f"onoise_total_{name}_1overf = {value * 0.6}"]
+                lines += [f"onoise_total_{name} = {value * 1.3}", f"onoise_total_{name}_idid = {value * 0.8}",
+                          f"onoise_total_{name}_flicker = {value * 0.6}"]
             total, found = shares(self.write("\n".join(lines) + "\n"))
-            self.assertEqual(total, 3e-9)
-            self.assertEqual(found, dict(devices))
+            self.assertEqual(total, 2.2360679775e-9)
+            self.assertEqual(set(found), {name for name, _ in devices})
+            for name, value in devices:
+                self.assertAlmostEqual(found[name] / value, 1, places=9)
+
+    def test_sources_with_spaces_and_repeated_names(self):
+        lines = ["onoise_total = 5e-10",
+                 "onoise_total_n.xdut.xr1.nr1 = 9e-10",
+                 "onoise_total_n.xdut.xr1.nr1_body thermal noise = 3e-10",
+                 "onoise_total_n.xdut.xr1.nr1_body 1/f noise = 0",
+                 "onoise_total_n.xdut.xm1.nsg13_lv_nmos = 9e-10",
+                 "onoise_total_n.xdut.xm1.nsg13_lv_nmos_flicker = 0",
+                 "onoise_total_n.xdut.xm1.nsg13_lv_nmos_flicker = 4e-10"]
+        total, found = shares(self.write("\n".join(lines) + "\n"))
+        self.assertAlmostEqual(found["n.xdut.xr1.nr1"] / 3e-10, 1, places=9)
+        self.assertAlmostEqual(found["n.xdut.xm1.nsg13_lv_nmos"] / 4e-10, 1, places=9)
+
+    def test_sources_short_of_the_total_fail(self):
+        lines = ["onoise_total = 1e-09", "onoise_total_n.x1.nsg13_lv_pmos = 1e-9",
+                 "onoise_total_n.x1.nsg13_lv_pmos_idid = 5e-10"]
+        with self.assertRaises(MeasureError):
+            shares(self.write("\n".join(lines) + "\n"))
 
     def test_missing_total_fails(self):
         path = self.write("onoise_total_n.x1.nsg13_lv_pmos = 1e-9\nonoise_total_n.x1.nsg13_lv_pmos_id = 1e-9\n")
