@@ -1,6 +1,6 @@
 # Crossings of process, supply, temperature and passives
 
-Figures here are from simulations of the schematic unless a column says extracted, at commit b6b2aff5a4ac86d5cb03d462a2df1088cf36d1d7, with seed 1 and no mismatch.
+Figures here are from simulations of the schematic unless a table or column says extracted, at commit b6b2aff5a4ac86d5cb03d462a2df1088cf36d1d7, with seed 1 and no mismatch.
 
 The signoff corners tie the passives to the transistors (slow_cold with wcs resistors and capacitors, fast_hot with bcs) and the supply to the temperature. The supply and temperature ranges of the specification also allow four crossings, and each block's shortest bench and the whole-filter ac bench were run once at each of them.
 
@@ -13,25 +13,45 @@ The signoff corners tie the passives to the transistors (slow_cold with wcs resi
 
 The block benches and the filter at c and d were run with scripts/run and PASSIVES set as in the table, which picks res, cap and hbt of that corner (no HBT is used) and the diode corner of the process. The filter at a and b was run with `signoff sim signoff/denbi.toml ac --schematic`, at slow_cold and at fast_hot with `--at vdd=1.08`. Its deck holds the same cell netlists as those of build/netlist that scripts/run includes, so all four filter columns simulate what signoff simulates with the schematic DACA. The outputs are in build/cross, one folder per bench and crossing (for example build/cross/daca_dc_b).
 
-No block stops working and no row or block target is missed at any crossing. Crossing b is the tightest corner for Q and for the passband, tighter than fast_hot (see Crossing b).
+No block stops working and no row or block target is missed at any crossing. With the extracted DACA the ac bench lost its operating point at d, and better starting guesses restored it (see Operating point at crossing d). Crossing b is the tightest corner for Q and for the passband, tighter than fast_hot (see Crossing b).
 
 ## Filter
 
 ac bench, measure.ac. The limits are the specification's. The LP stop-band target is the project's own (-30 dB or less), and hp_peak and bp_low have no limit (an ideal section gives 0 dB and -37 dB).
 
-| figure | limit | a | b | c | d | b, extracted DACA |
-|---|---|---|---|---|---|---|
-| f0 ratio, worst code | 0.95 to 1.05 | 0.987 | 0.977 | 0.982 | 0.993 | 0.977 |
-| Q, lowest code | 0.62 or more | 0.688 | 0.704 | 0.702 | 0.691 | 0.704 |
-| Q, highest code | 0.80 or less | 0.724 | 0.790 | 0.772 | 0.717 | 0.795 |
-| passband error | 1 dB or less | 0.48 dB | 0.89 dB | 0.68 dB | 0.46 dB | 0.93 dB |
-| LP at 10 f0 | -30 dB or less | -38.6 dB | -32.2 dB | -33.8 dB | -37.4 dB | -32.4 dB |
-| HP peak above f0 | none | 0.76 dB | 0.91 dB | 0.92 dB | 0.45 dB | 0.94 dB |
-| BP at f0/100 | none | -27.3 dB | -23.2 dB | -25.6 dB | -28.0 dB | -23.2 dB |
-| f0 at gain 1 | none here | 72.1 kHz | 167.2 kHz | 154.2 kHz | 82.5 kHz | 165.8 kHz |
-| f0 at gain 8 | none | 568.9 kHz | 1307 kHz | 1211 kHz | 655.5 kHz | 1296 kHz |
+| figure | limit | a | b | c | d |
+|---|---|---|---|---|---|
+| f0 ratio, worst code | 0.95 to 1.05 | 0.987 | 0.977 | 0.982 | 0.993 |
+| Q, lowest code | 0.62 or more | 0.688 | 0.704 | 0.702 | 0.691 |
+| Q, highest code | 0.80 or less | 0.724 | 0.790 | 0.772 | 0.717 |
+| passband error | 1 dB or less | 0.48 dB | 0.89 dB | 0.68 dB | 0.46 dB |
+| LP at 10 f0 | -30 dB or less | -38.6 dB | -32.2 dB | -33.8 dB | -37.4 dB |
+| HP peak above f0 | none | 0.76 dB | 0.91 dB | 0.92 dB | 0.45 dB |
+| BP at f0/100 | none | -27.3 dB | -23.2 dB | -25.6 dB | -28.0 dB |
+| f0 at gain 1 | none here | 72.1 kHz | 167.2 kHz | 154.2 kHz | 82.5 kHz |
+| f0 at gain 8 | none | 568.9 kHz | 1307 kHz | 1211 kHz | 655.5 kHz |
+
+The same bench was run with the extracted DACA (capacitance only) in both positions, as the binding rows ask. At a and b this is `signoff sim signoff/denbi.toml ac` without `--schematic` (build/cross/ac_a_ext and ac_b_ext). At c and d it is scripts/run with the other cells from build/netlist and the extracted DACA netlist that signoff wrote for those runs (build/cross/ac_c_ext and ac_d_ext_guess). The same scripts/run at b gave signoff's figures to every printed digit (build/cross/ac_b_extrun).
+
+| figure | limit | a | b | c | d |
+|---|---|---|---|---|---|
+| f0 ratio, worst code | 0.95 to 1.05 | 0.987 | 0.977 | 0.981 | 0.994 |
+| Q, lowest code | 0.62 or more | 0.688 | 0.704 | 0.702 | 0.691 |
+| Q, highest code | 0.80 or less | 0.726 | 0.795 | 0.776 | 0.719 |
+| passband error | 1 dB or less | 0.47 dB | 0.93 dB | 0.72 dB | 0.46 dB |
+| LP at 10 f0 | -30 dB or less | -38.6 dB | -32.4 dB | -33.9 dB | -37.4 dB |
+| HP peak above f0 | none | 0.76 dB | 0.94 dB | 0.94 dB | 0.46 dB |
+| BP at f0/100 | none | -27.3 dB | -23.2 dB | -25.6 dB | -28.0 dB |
+| f0 at gain 1 | none here | 71.6 kHz | 165.8 kHz | 152.9 kHz | 81.9 kHz |
+| f0 at gain 8 | none | 565.3 kHz | 1296 kHz | 1201 kHz | 651.2 kHz |
 
 The absolute f0 row holds at typical only. BP at f0/100 sits 10 to 14 dB above the ideal section at every crossing. No row reads it.
+
+## Operating point at crossing d
+
+With the extracted DACA and the committed starting guesses, the operating point of code 7 at d is not found. Gmin stepping, true gmin stepping and source stepping all fail, and ngspice falls back to a transient, so measure.ac rejects the run (build/cross/ac_d_ext). The same happens with code 7 alone (build/cross/ac_d_ext_code7). The point that the transient leaves is wrong: vcm sits at 0.458 V instead of 0.600 V, N2 at 0.434 V, and the f0 of code 7 and the HP peak read 653.6 kHz and 1.19 dB instead of 651.2 kHz and 0.46 dB (build/cross/op_d_ext_code7). The schematic DACA converges at d, and the extracted DACA converges at fast_hot.
+
+The starting guesses for the bias lines in benches/start.sp are fixed values (vbn 0.4 V, vbnc 0.55 V, vbp vdd - 0.6 V, vbpc vdd - 0.7 V). At d the bias cell gives 0.314, 0.424, 0.707 and 0.613 V (bias_dc), which is 0.09 to 0.13 V away from each of them. A copy of benches/start.sp with these four values and iref at 0.31 V added finds every code at d with no fallback (build/cross/ac_d_ext_guess, the d column above). The proposed fix is to write the bias-line guesses as functions of vdd fitted over the corners, as scripts/guesses.py does for the core's guess file, and to run the ac bench at d with the extracted DACA once more after the change.
 
 ## Crossing b
 
