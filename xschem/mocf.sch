@@ -86,12 +86,17 @@ C {lab_pin.sym} 1020 240 0 0 {name=q42 lab=vbnc}
 C {lab_pin.sym} 1060 270 0 1 {name=q43 lab=n0}
 C {lab_pin.sym} 1060 240 0 1 {name=q44 lab=vss}
 T {cascode like the outputs, same sink vds} 1020 288 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 340 0 0 {name=MNIN l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 340 0 0 {name=MNIN l=8u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 310 0 1 {name=q45 lab=n0}
 C {lab_pin.sym} 1020 340 0 0 {name=q46 lab=vbn}
-C {lab_pin.sym} 1060 370 0 1 {name=q47 lab=vss}
+C {lab_pin.sym} 1060 370 0 1 {name=q47 lab=n0b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=MNINB l=8u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 410 0 1 {name=rmnind lab=n0b}
+C {lab_pin.sym} 1020 440 0 0 {name=rmning lab=vbn}
+C {lab_pin.sym} 1060 470 0 1 {name=rmnins lab=vss}
+C {lab_pin.sym} 1060 440 0 1 {name=rmninb lab=vss}
 C {lab_pin.sym} 1060 340 0 1 {name=q48 lab=vss}
-T {class-A bias 1 uA, twice the peak, 1.5% sigma} 1020 388 0 0 0.16 0.16 {}
+T {class-A bias 1 uA, twice the peak; four vbn units, two in series under two, for 0.6% sigma at the unit current} 1020 388 0 0 0.16 0.16 {}
 T {outputs} 1400 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 40 0 0 {name=MP1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 10 0 1 {name=q49 lab=vdd}
@@ -111,10 +116,15 @@ C {lab_pin.sym} 1420 240 0 0 {name=q58 lab=vbnc}
 C {lab_pin.sym} 1460 270 0 1 {name=q59 lab=n1}
 C {lab_pin.sym} 1460 240 0 1 {name=q60 lab=vss}
 T {as MNCIN} 1420 288 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 340 0 0 {name=MN1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 340 0 0 {name=MN1 l=8u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 310 0 1 {name=q61 lab=n1}
 C {lab_pin.sym} 1420 340 0 0 {name=q62 lab=vbn}
-C {lab_pin.sym} 1460 370 0 1 {name=q63 lab=vss}
+C {lab_pin.sym} 1460 370 0 1 {name=q63 lab=n1b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 440 0 0 {name=MN1B l=8u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 410 0 1 {name=rmn1d lab=n1b}
+C {lab_pin.sym} 1420 440 0 0 {name=rmn1g lab=vbn}
+C {lab_pin.sym} 1460 470 0 1 {name=rmn1s lab=vss}
+C {lab_pin.sym} 1460 440 0 1 {name=rmn1b lab=vss}
 C {lab_pin.sym} 1460 340 0 1 {name=q64 lab=vss}
 T {as MNIN} 1420 388 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 40 0 0 {name=MP2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -135,10 +145,15 @@ C {lab_pin.sym} 1660 240 0 0 {name=q74 lab=vbnc}
 C {lab_pin.sym} 1700 270 0 1 {name=q75 lab=n2}
 C {lab_pin.sym} 1700 240 0 1 {name=q76 lab=vss}
 T {as MNCIN} 1660 288 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 340 0 0 {name=MN2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 340 0 0 {name=MN2 l=8u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 310 0 1 {name=q77 lab=n2}
 C {lab_pin.sym} 1660 340 0 0 {name=q78 lab=vbn}
-C {lab_pin.sym} 1700 370 0 1 {name=q79 lab=vss}
+C {lab_pin.sym} 1700 370 0 1 {name=q79 lab=n2b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 440 0 0 {name=MN2B l=8u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 410 0 1 {name=rmn2d lab=n2b}
+C {lab_pin.sym} 1660 440 0 0 {name=rmn2g lab=vbn}
+C {lab_pin.sym} 1700 470 0 1 {name=rmn2s lab=vss}
+C {lab_pin.sym} 1700 440 0 1 {name=rmn2b lab=vss}
 C {lab_pin.sym} 1700 340 0 1 {name=q80 lab=vss}
 T {as MNIN} 1660 388 0 0 0.16 0.16 {}
 T {estimated wire loads} 200 480 0 0 0.3 0.3 {}
