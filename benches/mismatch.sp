@@ -28,7 +28,7 @@ set wr_singlescale
 foreach k 0 7
   alterparam code=$k
   reset
-  ac dec 20 1k 20meg
+  ac dec 20 100 20meg
   let lp = (i(vslpp) - i(vslpn))/1u
   let bp = (i(vsbpp) - i(vsbpn))/1u
   let hp = (i(vshpp) - i(vshpn))/1u
