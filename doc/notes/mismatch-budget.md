@@ -1,6 +1,6 @@
 # Mismatch budget of the f0 ratio and Q
 
-Figures here come from the mismatch bench at 1.08 V, slow, -40 °C on the schematic (DACA included), seeds 1 to 30, run with scripts/run and read with the project's mismatch measurement (run folders mm/s1 to mm/s30 of a copy of the tree with the stacked follower sinks and the starting guesses of the note on the follower sinks). Seeds 6, 10, 19 and 23 fell back to a transient operating point and count as failed runs. The 26 seeds that solved are used below.
+Figures here come from the mismatch bench at 1.08 V, slow, -40 °C on the schematic (DACA included), seeds 1 to 30, run with scripts/run and read with the project's mismatch measurement (run folders mm/s1 to mm/s30, outside the tree, on a copy of it with the stacked follower sinks and the starting guesses described in the note on the follower sinks). Seeds 6, 10, 19 and 23 fell back to a transient operating point and count as failed runs. The 26 seeds that solved are used below.
 
 ## Model
 
