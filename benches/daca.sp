@@ -10,7 +10,9 @@ rref vdd iref 10meg
 xbias iref vcm vbn vbnc vbp vbpc vrz vdd 0 bias
 xcvh vdd vcm cap_cmim w=40u l=40u m=1
 xcvl vcm 0 cap_cmim w=40u l=40u m=1
-xcmfb n1p n1n vcm cmc vbn vbp vdd 0 cmfb
+xcmfb n1p n1n vcm cmc int vbn vbnc vbp vbpc vdd 0 cmfb
+xrz int iz 0 rhigh w=0.5e-6 l=960e-6 m=1 b=0
+xci iz vbn cap_cmim w=35.4e-6 l=35.4e-6 m=1
 
 * 0.5 ua into each input in antiphase, through the impedance of a follower output
 iinp half inp dc 0 ac 0.5u
@@ -48,7 +50,7 @@ xsparen spare vbn 0 0 sg13_lv_nmos w=2u l=8u ng=1 m=4
 
 * starting guesses, as for the filter
 .nodeset v(iref)=0.4 v(vbn)=0.4 v(vbnc)=0.55 v(vbp)={vdd-0.6} v(vbpc)={vdd-0.7}
-+ v(xcmfb.vi)=0.4 v(xcmfb.vz)=0.4 v(cmc)=0.39 v(n1p)={vdd/2} v(n1n)={vdd/2}
++ v(int)=0.4 v(iz)=0.4 v(cmc)=0.39 v(n1p)={vdd/2} v(n1n)={vdd/2}
 + v(inp)={vdd/2} v(inn)={vdd/2}
 
 .control

@@ -7,9 +7,8 @@
 xdut inp inn lpp lpn bpp bpn hpp hpn b0 b1 b2 iref vdd 0 ret_cmfb1 fwd_cmfb1 ret_cmfb2 fwd_cmfb2
 + fwd_cf1 ret_cf2 fwd_cf2 ret_cf3 fwd_cf3 ret_daca1 fwd_daca1 ret_daca2 fwd_daca2 denbi_core
 vret_cf1 inp ret_cf1 0
-.nodeset v(iref)=0.4 v(xdut.vbn)=0.4 v(xdut.vbnc)=0.55 v(xdut.vbp)={vdd-0.6} v(xdut.vbpc)={vdd-0.7}
-+ v(xdut.xcmfb1.vi)=0.4 v(xdut.xcmfb2.vi)=0.4 v(xdut.xcmfb1.vz)=0.4 v(xdut.xcmfb2.vz)=0.4
-+ v(ret_cmfb1)=0.39 v(ret_cmfb2)=0.39
+.include benches/start_core.sp
+.nodeset v(iref)=0.4 v(ret_cmfb1)=0.39 v(ret_cmfb2)=0.39
 
 vprobe_cmfb1 ret_cmfb1 fwd_cmfb1 dc 0 ac 0
 iprobe_cmfb1 0 ret_cmfb1 dc 0 ac 0

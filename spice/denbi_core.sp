@@ -5,8 +5,16 @@ xbias iref vcm vbn vbnc vbp vbpc vrz vdd vss bias
 * so the divider alone would carry one loop's disturbance into all the others
 xcvh vdd vcm cap_cmim w=40u l=40u m=1
 xcvl vcm vss cap_cmim w=40u l=40u m=1
-xcmfb1 n1p n1n vcm cmc1 vbn vbp vdd vss cmfb
-xcmfb2 n2p n2n vcm cmc2 vbn vbp vdd vss cmfb
+xcmfb1 n1p n1n vcm cmc1 int1 vbn vbnc vbp vbpc vdd vss cmfb
+xcmfb2 n2p n2n vcm cmc2 int2 vbn vbnc vbp vbpc vdd vss cmfb
+
+* cmfb integrators, each sized for its own loop. the n1 loop crosses about 2.3 times lower than the
+* n2 loop at the same code, so it gets the smaller capacitor. rz times ci stays near 5 us in both,
+* which puts the zero by the sense pole
+xrz1 int1 iz1 vss rhigh w=0.5e-6 l=960e-6 m=1 b=0
+xci1 iz1 vbn cap_cmim w=35.4e-6 l=35.4e-6 m=1
+xrz2 int2 iz2 vss rhigh w=0.5e-6 l=410e-6 m=1 b=0
+xci2 iz2 vbn cap_cmim w=54e-6 l=54e-6 m=1
 
 * integrator gains, code set
 xdaca1 a1p a1n a1s a1n n1p n1n b0 b1 b2 vcm cmd1 vbn vbnc vbp vbpc vdd vss daca

@@ -140,11 +140,11 @@ C {sg13g2_pr/cap_cmim.sym} 400 1300 0 0 {name=Cz model=cap_cmim w=36.5e-6 l=36.5
 C {lab_pin.sym} 400 1270 0 1 {name=p116 sig_type=std_logic lab=vrz}
 C {lab_pin.sym} 400 1330 0 1 {name=p117 sig_type=std_logic lab=vss}
 T {2 pF, the servo's dominant pole} 440 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 440 900 0 0 {name=Rc1 w=0.5e-6 l=617e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 900 0 0 {name=Rc1 w=0.5e-6 l=432e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 870 0 1 {name=p78 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 930 0 1 {name=p79 sig_type=std_logic lab=vcm}
-T {2 M, 0.3 uA, vcm at vdd/2} 380 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 880 900 0 0 {name=Rc2 w=0.5e-6 l=617e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.4 M, 0.27 uA at slow_cold, vcm at vdd/2} 380 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 880 900 0 0 {name=Rc2 w=0.5e-6 l=432e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 870 0 1 {name=p80 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 880 930 0 1 {name=p81 sig_type=std_logic lab=vss}
 T {matched to Rc1} 820 960 0 0 0.2 0.2 {}

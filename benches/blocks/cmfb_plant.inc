@@ -33,13 +33,16 @@ ccm vcm vss 2p
 crz vrz vss 1p
 .ends
 
+* rzl and ciw size the integrator of the instance, as beside xcmfb1 (n1) or xcmfb2 (n2) in the core
 * x stands for the current-follower inputs, held at vdd/2.
 * the probe sits between the cmfb output (tout) and the gates of the removal units (tin).
-.subckt loopcode0 vdd vss rcm=51.4k rz=7k
+.subckt loopcode0 vdd vss rcm=51.4k rz=7k rzl=960e-6 ciw=35.4e-6
 xsupply vdd vss vcm vbn vbnc vbp vbpc vrz biasload
 ex x vss vdd vss 0.5
 vsup vdd vddcmfb dc 0
-xcmfb np nn vcm tout vbn vbp vddcmfb vss cmfb
+xcmfb np nn vcm tout int vbn vbnc vbp vbpc vddcmfb vss cmfb
+xrz int iz vss rhigh w=0.5e-6 l={rzl} m=1 b=0
+xci iz vbn cap_cmim w={ciw} l={ciw} m=1
 vprb tin tout dc 0 ac 0
 iprb vss tin dc 0 ac 0
 xp np x vbp vbpc vdd vss statenode a=1 rcm={rcm} rz={rz}
@@ -48,11 +51,13 @@ xsinkp np x tin vbnc vss removal1
 xsinkn nn x tin vbnc vss removal1
 .ends
 
-.subckt loopcode7 vdd vss rcm=4.29k rz=7k
+.subckt loopcode7 vdd vss rcm=4.29k rz=7k rzl=960e-6 ciw=35.4e-6
 xsupply vdd vss vcm vbn vbnc vbp vbpc vrz biasload
 ex x vss vdd vss 0.5
 vsup vdd vddcmfb dc 0
-xcmfb np nn vcm tout vbn vbp vddcmfb vss cmfb
+xcmfb np nn vcm tout int vbn vbnc vbp vbpc vddcmfb vss cmfb
+xrz int iz vss rhigh w=0.5e-6 l={rzl} m=1 b=0
+xci iz vbn cap_cmim w={ciw} l={ciw} m=1
 vprb tin tout dc 0 ac 0
 iprb vss tin dc 0 ac 0
 xp np x vbp vbpc vdd vss statenode a=8 rcm={rcm} rz={rz}
