@@ -29,8 +29,8 @@ Ci is 1.9 pF for the N1 loop and 4.4 pF for the N2 loop, with Rz of 2.8 Mohm and
 | slow_cold | 94.0 us | 118.2 us | 50 us |
 | fast_hot | 48.0 us | 16.5 us | 50 us |
 
-Loop margins in the stability deck (hand runs, schematic): cmfb1 61.1 degrees at code 7 and 90.0 at code 0 at tt, 57.6 and 89.5 at fast_hot. cmfb2 reaches only 43.8 degrees at code 7 at tt (20.3 kHz) and 42.4 at fast_hot (26.7 kHz), against 57.6 degrees with the first cell at a similar crossing, so the cmfb_pm row is not met by this cell. rgc_pm read 56.1 and 56.9 degrees.
+Loop margins in the stability deck (hand runs, schematic): cmfb1 61.1 degrees at code 7 and 90.0 at code 0 at tt, 64.0 and 93.2 at slow_cold, 57.6 and 89.5 at fast_hot. cmfb2 reaches only 43.8 degrees at code 7 at tt (20.3 kHz) 42.7 at slow_cold (14.6 kHz) and 42.4 at fast_hot (26.7 kHz), against 57.6 degrees with the first cell at a similar crossing, so the cmfb_pm row is not met by this cell. rgc_pm read 56.1, 54.9 and 56.9 degrees at tt, slow_cold and fast_hot.
 
 ## Open
 
-slow_cold misses the row. The 20 Mohm strings lag the state nodes by 10 to 20 us there (at the end of the ramp N1 is 63 mV above vcm while the sensed midpoint is still 450 mV below it), so the boost acts late and N2 overshoots to 50 mV below vcm. At 1.08 V the integrator settles at 0.45 to 0.47 V, where the output stage's tail device leaves saturation, and the last 20 mV decay at a reduced loop gain. A wider output pair (16u/1u) and a stronger boost were tried and gave 83 us at slow_cold with the static error at fast_hot back at 13 mV, so neither is kept. The levers left are the output stage's headroom at 1.08 V and a sense path with less delay.
+slow_cold misses the row. The 20 Mohm strings lag the state nodes by 10 to 20 us there (at the end of the ramp N1 is 63 mV above vcm while the sensed midpoint is still 450 mV below it), so the boost acts late and N2 overshoots to 50 mV below vcm. At 1.08 V the integrator settles at 0.45 to 0.47 V, where the output stage's tail device leaves saturation, and the last 20 mV decay at a reduced loop gain. A wider output pair (16u/1u) and a stronger boost were tried and gave 83 us at slow_cold with the static error at fast_hot back at 13 mV, so neither is kept. The starting guesses (scripts/guesses.py) have not been regenerated for the new cell, so benches/start_core.sp and benches/start_top.sp still name the first cell's integrator nodes, which ngspice ignores. The levers left are the output stage's headroom at 1.08 V and a sense path with less delay.
