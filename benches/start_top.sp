@@ -1,149 +1,124 @@
 * starting guesses for the core as the top level, written by scripts/guesses.py from supply-ramp transients at tt, slow_cold and fast_hot;
 * regenerate after a change to a cell or to the core
-.nodeset v(a1n)={-0.0437+0.5373*vdd}
-.nodeset v(a2n)={-0.0430+0.5351*vdd}
-.nodeset v(n1n)={-0.0022+0.5032*vdd}
-.nodeset v(n1p)={-0.0022+0.5032*vdd}
-.nodeset v(n2n)={-0.0018+0.5030*vdd}
-.nodeset v(n2p)={-0.0018+0.5030*vdd}
-.nodeset v(r1n)={-0.0084+0.5075*vdd}
-.nodeset v(r1p)={-0.0084+0.5075*vdd}
-.nodeset v(r2n1)={-0.0050+0.5052*vdd}
-.nodeset v(r2n2)={-0.0082+0.5074*vdd}
-.nodeset v(r2n3)={-0.0114+0.5096*vdd}
-.nodeset v(r2p1)={-0.0050+0.5052*vdd}
-.nodeset v(r2p2)={-0.0082+0.5074*vdd}
-.nodeset v(r2p3)={-0.0114+0.5096*vdd}
-.nodeset v(spare)={-1.1394+1.4932*vdd}
-.nodeset v(vbn)={0.8657-0.4307*vdd}
-.nodeset v(vbnc)={1.4926-0.8755*vdd}
-.nodeset v(vbp)={-1.1595+1.5146*vdd}
-.nodeset v(vbpc)={-1.5245+1.7667*vdd}
-.nodeset v(vcm)={0.0004+0.4996*vdd}
-.nodeset v(vrz)={0.7801-0.1886*vdd}
-.nodeset v(x2n)={-0.0146+0.5118*vdd}
-.nodeset v(x3n)={-0.0146+0.5118*vdd}
-.nodeset v(xbias.pd)={-0.2592+1.0529*vdd}
-.nodeset v(xbias.pnd)={0.1600+0.0246*vdd}
-.nodeset v(xbias.sn)={0.2778-0.0835*vdd}
-.nodeset v(xbias.sp1)={-0.2754+1.0692*vdd}
-.nodeset v(xbias.sp2)={-0.2619+1.0575*vdd}
-.nodeset v(xbias.xcz.1)={0.7801-0.1886*vdd}
+.nodeset v(iz2)={1.2975-0.7726*vdd}
+.nodeset v(r2n3)={-0.0265+0.5289*vdd}
+.nodeset v(r2p3)={-0.0265+0.5289*vdd}
+.nodeset v(spare)={-1.1504+1.5003*vdd}
+.nodeset v(vbn)={0.8666-0.4319*vdd}
+.nodeset v(vbnc)={1.4947-0.8778*vdd}
+.nodeset v(vbp)={-1.1605+1.5159*vdd}
+.nodeset v(vbpc)={-1.5266+1.7694*vdd}
+.nodeset v(vcm)={0.0002+0.4999*vdd}
+.nodeset v(vrz)={0.7852-0.1929*vdd}
+.nodeset v(x2n)={-0.0385+0.5327*vdd}
+.nodeset v(x3n)={-0.0359+0.5337*vdd}
+.nodeset v(xbias.pd)={-0.2605+1.0546*vdd}
+.nodeset v(xbias.pnd)={0.1614+0.0231*vdd}
+.nodeset v(xbias.sn)={0.2792-0.0851*vdd}
+.nodeset v(xbias.sp1)={-0.2768+1.0710*vdd}
+.nodeset v(xbias.sp2)={-0.2633+1.0593*vdd}
+.nodeset v(xbias.xcz.1)={0.7852-0.1929*vdd}
 .nodeset v(xbias.xrc1.dt)={0.0000+0.0000*vdd}
 .nodeset v(xbias.xrc2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xbias.xrf.dt)={0.0000+0.0000*vdd}
 .nodeset v(xbias.xrn.dt)={0.0000+0.0000*vdd}
 .nodeset v(xbias.xrp1.dt)={0.0000+0.0000*vdd}
 .nodeset v(xbias.xrp2.dt)={0.0000+0.0000*vdd}
-.nodeset v(xbias.zd)={-0.2476+1.0428*vdd}
-.nodeset v(xbias.zg)={1.0900-0.6910*vdd}
-.nodeset v(xbias.zq)={-0.2512+1.0447*vdd}
-.nodeset v(xbias.zs)={-0.0426+0.0927*vdd}
-.nodeset v(xc1n.1)={-0.0022+0.5032*vdd}
-.nodeset v(xc1p.1)={-0.0022+0.5032*vdd}
-.nodeset v(xc2n.1)={-0.0018+0.5030*vdd}
-.nodeset v(xc2p.1)={-0.0018+0.5030*vdd}
-.nodeset v(xcf1n.d1)={-0.9942+1.3899*vdd}
-.nodeset v(xcf1n.g)={-1.1636+1.5166*vdd}
-.nodeset v(xcf1n.n0)={0.1989-0.0095*vdd}
-.nodeset v(xcf1n.n1)={0.1979-0.0085*vdd}
-.nodeset v(xcf1n.n2)={0.1995-0.0099*vdd}
-.nodeset v(xcf1n.n3)={0.1604+0.0241*vdd}
-.nodeset v(xcf1n.n4)={0.1604+0.0241*vdd}
-.nodeset v(xcf1n.s0)={-0.2505+1.0458*vdd}
-.nodeset v(xcf1n.s1)={-0.2507+1.0459*vdd}
-.nodeset v(xcf1n.s2)={-0.2504+1.0457*vdd}
-.nodeset v(xcf1n.s3)={-0.2577+1.0520*vdd}
-.nodeset v(xcf1n.s4)={-0.2577+1.0520*vdd}
-.nodeset v(xcf1n.t)={-0.8547+0.9291*vdd}
-.nodeset v(xcf1n.tb)={1.0515-0.6285*vdd}
-.nodeset v(xcf1p.d1)={-0.9942+1.3899*vdd}
-.nodeset v(xcf1p.g)={-1.1636+1.5166*vdd}
-.nodeset v(xcf1p.n0)={0.1989-0.0095*vdd}
-.nodeset v(xcf1p.n1)={0.1979-0.0085*vdd}
-.nodeset v(xcf1p.n2)={0.1995-0.0099*vdd}
-.nodeset v(xcf1p.n3)={0.1604+0.0241*vdd}
-.nodeset v(xcf1p.n4)={0.1604+0.0241*vdd}
-.nodeset v(xcf1p.s0)={-0.2505+1.0458*vdd}
-.nodeset v(xcf1p.s1)={-0.2507+1.0459*vdd}
-.nodeset v(xcf1p.s2)={-0.2504+1.0457*vdd}
-.nodeset v(xcf1p.s3)={-0.2577+1.0520*vdd}
-.nodeset v(xcf1p.s4)={-0.2577+1.0520*vdd}
-.nodeset v(xcf1p.t)={-0.8547+0.9291*vdd}
-.nodeset v(xcf1p.tb)={1.0515-0.6285*vdd}
-.nodeset v(xcf2n.d1)={-0.9943+1.3899*vdd}
-.nodeset v(xcf2n.g)={-1.1634+1.5191*vdd}
-.nodeset v(xcf2n.n0)={0.1989-0.0094*vdd}
-.nodeset v(xcf2n.n1)={0.1979-0.0086*vdd}
-.nodeset v(xcf2n.n2)={0.1994-0.0099*vdd}
-.nodeset v(xcf2n.n3)={0.1989-0.0095*vdd}
-.nodeset v(xcf2n.n4)={0.1994-0.0097*vdd}
-.nodeset v(xcf2n.s0)={-0.2507+1.0451*vdd}
-.nodeset v(xcf2n.s1)={-0.2509+1.0453*vdd}
-.nodeset v(xcf2n.s2)={-0.2507+1.0451*vdd}
-.nodeset v(xcf2n.s3)={-0.2508+1.0451*vdd}
-.nodeset v(xcf2n.s4)={-0.2506+1.0450*vdd}
-.nodeset v(xcf2n.t)={-0.8547+0.9293*vdd}
-.nodeset v(xcf2n.tb)={1.0515-0.6285*vdd}
-.nodeset v(xcf2p.d1)={-0.9943+1.3899*vdd}
-.nodeset v(xcf2p.g)={-1.1634+1.5191*vdd}
-.nodeset v(xcf2p.n0)={0.1989-0.0094*vdd}
-.nodeset v(xcf2p.n1)={0.1979-0.0086*vdd}
-.nodeset v(xcf2p.n2)={0.1994-0.0099*vdd}
-.nodeset v(xcf2p.n3)={0.1989-0.0095*vdd}
-.nodeset v(xcf2p.n4)={0.1994-0.0097*vdd}
-.nodeset v(xcf2p.s0)={-0.2507+1.0451*vdd}
-.nodeset v(xcf2p.s1)={-0.2509+1.0453*vdd}
-.nodeset v(xcf2p.s2)={-0.2507+1.0451*vdd}
-.nodeset v(xcf2p.s3)={-0.2508+1.0451*vdd}
-.nodeset v(xcf2p.s4)={-0.2506+1.0450*vdd}
-.nodeset v(xcf2p.t)={-0.8547+0.9293*vdd}
-.nodeset v(xcf2p.tb)={1.0515-0.6285*vdd}
-.nodeset v(xcf3n.d1)={-0.9943+1.3899*vdd}
-.nodeset v(xcf3n.g)={-1.1640+1.5191*vdd}
-.nodeset v(xcf3n.n0)={0.1989-0.0094*vdd}
-.nodeset v(xcf3n.n1)={0.1995-0.0099*vdd}
-.nodeset v(xcf3n.n2)={0.1989-0.0095*vdd}
-.nodeset v(xcf3n.n3)={0.1994-0.0098*vdd}
-.nodeset v(xcf3n.n4)={0.1604+0.0241*vdd}
-.nodeset v(xcf3n.s0)={-0.2505+1.0451*vdd}
-.nodeset v(xcf3n.s1)={-0.2504+1.0450*vdd}
-.nodeset v(xcf3n.s2)={-0.2505+1.0451*vdd}
-.nodeset v(xcf3n.s3)={-0.2504+1.0450*vdd}
-.nodeset v(xcf3n.s4)={-0.2577+1.0513*vdd}
-.nodeset v(xcf3n.t)={-0.8547+0.9293*vdd}
-.nodeset v(xcf3n.tb)={1.0515-0.6285*vdd}
-.nodeset v(xcf3p.d1)={-0.9943+1.3899*vdd}
-.nodeset v(xcf3p.g)={-1.1640+1.5191*vdd}
-.nodeset v(xcf3p.n0)={0.1989-0.0094*vdd}
-.nodeset v(xcf3p.n1)={0.1995-0.0099*vdd}
-.nodeset v(xcf3p.n2)={0.1989-0.0095*vdd}
-.nodeset v(xcf3p.n3)={0.1994-0.0098*vdd}
-.nodeset v(xcf3p.n4)={0.1604+0.0241*vdd}
-.nodeset v(xcf3p.s0)={-0.2505+1.0451*vdd}
-.nodeset v(xcf3p.s1)={-0.2504+1.0450*vdd}
-.nodeset v(xcf3p.s2)={-0.2505+1.0451*vdd}
-.nodeset v(xcf3p.s3)={-0.2504+1.0450*vdd}
-.nodeset v(xcf3p.s4)={-0.2577+1.0513*vdd}
-.nodeset v(xcf3p.t)={-0.8547+0.9293*vdd}
-.nodeset v(xcf3p.tb)={1.0515-0.6285*vdd}
-.nodeset v(xcmfb1.da)={-1.2858+1.8379*vdd}
-.nodeset v(xcmfb1.db)={-1.2889+1.8420*vdd}
-.nodeset v(xcmfb1.mid)={-0.0026+0.5035*vdd}
-.nodeset v(xcmfb1.nb)={0.9848-0.6520*vdd}
-.nodeset v(xcmfb1.sc)={2.0166-0.9997*vdd}
-.nodeset v(xcmfb1.sn1)={-0.0024+0.5033*vdd}
-.nodeset v(xcmfb1.sn2)={-0.0025+0.5034*vdd}
-.nodeset v(xcmfb1.sn3)={-0.0026+0.5034*vdd}
-.nodeset v(xcmfb1.sp1)={-0.0024+0.5033*vdd}
-.nodeset v(xcmfb1.sp2)={-0.0025+0.5034*vdd}
-.nodeset v(xcmfb1.sp3)={-0.0026+0.5034*vdd}
-.nodeset v(xcmfb1.sr)={1.7704-0.7991*vdd}
-.nodeset v(xcmfb1.tail)={-1.0189+1.2065*vdd}
-.nodeset v(xcmfb1.vi)={1.2230-0.7220*vdd}
-.nodeset v(xcmfb1.vz)={1.2230-0.7220*vdd}
-.nodeset v(xcmfb1.xci.1)={1.2230-0.7220*vdd}
+.nodeset v(xbias.zd)={-0.2489+1.0445*vdd}
+.nodeset v(xbias.zg)={1.0904-0.6917*vdd}
+.nodeset v(xbias.zq)={-0.2526+1.0464*vdd}
+.nodeset v(xbias.zs)={-0.0426+0.0926*vdd}
+.nodeset v(xcf1n.d1)={-0.9806+1.3629*vdd}
+.nodeset v(xcf1n.n0)={0.2003-0.0108*vdd}
+.nodeset v(xcf1n.n1)={0.1989-0.0095*vdd}
+.nodeset v(xcf1n.n2)={0.2009-0.0115*vdd}
+.nodeset v(xcf1n.s0)={-0.2472+1.0406*vdd}
+.nodeset v(xcf1n.s1)={-0.2473+1.0407*vdd}
+.nodeset v(xcf1n.s2)={-0.2471+1.0405*vdd}
+.nodeset v(xcf1n.t)={-0.9368+1.0065*vdd}
+.nodeset v(xcf1n.tb)={1.0520-0.6292*vdd}
+.nodeset v(xcf1p.d1)={-0.9806+1.3629*vdd}
+.nodeset v(xcf1p.n0)={0.2003-0.0108*vdd}
+.nodeset v(xcf1p.n1)={0.1989-0.0095*vdd}
+.nodeset v(xcf1p.n2)={0.2009-0.0115*vdd}
+.nodeset v(xcf1p.s0)={-0.2472+1.0406*vdd}
+.nodeset v(xcf1p.s1)={-0.2473+1.0407*vdd}
+.nodeset v(xcf1p.s2)={-0.2471+1.0405*vdd}
+.nodeset v(xcf1p.t)={-0.9368+1.0065*vdd}
+.nodeset v(xcf1p.tb)={1.0520-0.6292*vdd}
+.nodeset v(xcf2n.d1)={-0.8547+1.1781*vdd}
+.nodeset v(xcf2n.n0)={0.1994-0.0102*vdd}
+.nodeset v(xcf2n.n1)={0.1984-0.0086*vdd}
+.nodeset v(xcf2n.n2)={0.2008-0.0113*vdd}
+.nodeset v(xcf2n.n3)={0.2003-0.0108*vdd}
+.nodeset v(xcf2n.n4)={0.1994-0.0107*vdd}
+.nodeset v(xcf2n.s0)={-0.2534+1.0512*vdd}
+.nodeset v(xcf2n.s1)={-0.2534+1.0514*vdd}
+.nodeset v(xcf2n.s2)={-0.2532+1.0511*vdd}
+.nodeset v(xcf2n.s3)={-0.2533+1.0511*vdd}
+.nodeset v(xcf2n.s4)={-0.2534+1.0511*vdd}
+.nodeset v(xcf2n.t)={-0.9955+1.0578*vdd}
+.nodeset v(xcf2n.tb)={1.0520-0.6292*vdd}
+.nodeset v(xcf2p.d1)={-0.8547+1.1781*vdd}
+.nodeset v(xcf2p.n0)={0.1994-0.0102*vdd}
+.nodeset v(xcf2p.n1)={0.1984-0.0086*vdd}
+.nodeset v(xcf2p.n2)={0.2008-0.0113*vdd}
+.nodeset v(xcf2p.n3)={0.2003-0.0108*vdd}
+.nodeset v(xcf2p.n4)={0.1994-0.0107*vdd}
+.nodeset v(xcf2p.s0)={-0.2534+1.0512*vdd}
+.nodeset v(xcf2p.s1)={-0.2534+1.0514*vdd}
+.nodeset v(xcf2p.s2)={-0.2532+1.0511*vdd}
+.nodeset v(xcf2p.s3)={-0.2533+1.0511*vdd}
+.nodeset v(xcf2p.s4)={-0.2534+1.0511*vdd}
+.nodeset v(xcf2p.t)={-0.9955+1.0578*vdd}
+.nodeset v(xcf2p.tb)={1.0520-0.6292*vdd}
+.nodeset v(xcf3n.d1)={-0.8578+1.1769*vdd}
+.nodeset v(xcf3n.n0)={0.1995-0.0101*vdd}
+.nodeset v(xcf3n.n1)={0.2008-0.0113*vdd}
+.nodeset v(xcf3n.n2)={0.2003-0.0108*vdd}
+.nodeset v(xcf3n.n3)={0.2009-0.0108*vdd}
+.nodeset v(xcf3n.n4)={0.1614+0.0229*vdd}
+.nodeset v(xcf3n.s0)={-0.2567+1.0496*vdd}
+.nodeset v(xcf3n.s1)={-0.2565+1.0495*vdd}
+.nodeset v(xcf3n.s2)={-0.2566+1.0495*vdd}
+.nodeset v(xcf3n.s3)={-0.2565+1.0495*vdd}
+.nodeset v(xcf3n.s4)={-0.2639+1.0558*vdd}
+.nodeset v(xcf3n.t)={-0.9943+1.0583*vdd}
+.nodeset v(xcf3n.tb)={1.0520-0.6292*vdd}
+.nodeset v(xcf3p.d1)={-0.8578+1.1769*vdd}
+.nodeset v(xcf3p.n0)={0.1995-0.0101*vdd}
+.nodeset v(xcf3p.n1)={0.2008-0.0113*vdd}
+.nodeset v(xcf3p.n2)={0.2003-0.0108*vdd}
+.nodeset v(xcf3p.n3)={0.2009-0.0108*vdd}
+.nodeset v(xcf3p.n4)={0.1614+0.0229*vdd}
+.nodeset v(xcf3p.s0)={-0.2567+1.0496*vdd}
+.nodeset v(xcf3p.s1)={-0.2565+1.0495*vdd}
+.nodeset v(xcf3p.s2)={-0.2566+1.0495*vdd}
+.nodeset v(xcf3p.s3)={-0.2565+1.0495*vdd}
+.nodeset v(xcf3p.s4)={-0.2639+1.0558*vdd}
+.nodeset v(xcf3p.t)={-0.9943+1.0583*vdd}
+.nodeset v(xcf3p.tb)={1.0520-0.6292*vdd}
+.nodeset v(xci2.1)={1.2975-0.7726*vdd}
+.nodeset v(xcmfb1.ba)={-1.1227+1.5380*vdd}
+.nodeset v(xcmfb1.bb)={-1.1644+1.5716*vdd}
+.nodeset v(xcmfb1.bt)={-1.0565+1.1758*vdd}
+.nodeset v(xcmfb1.da)={-1.2026+1.5939*vdd}
+.nodeset v(xcmfb1.db)={-1.2079+1.5983*vdd}
+.nodeset v(xcmfb1.do)={-0.0224+0.0380*vdd}
+.nodeset v(xcmfb1.mid)={-0.0205+0.5166*vdd}
+.nodeset v(xcmfb1.na)={0.7528-0.3457*vdd}
+.nodeset v(xcmfb1.nb)={0.8674-0.4729*vdd}
+.nodeset v(xcmfb1.nbs)={0.2514-0.0397*vdd}
+.nodeset v(xcmfb1.no)={0.2328-0.0181*vdd}
+.nodeset v(xcmfb1.pb)={-0.2177+0.9858*vdd}
+.nodeset v(xcmfb1.po)={-0.2180+0.9862*vdd}
+.nodeset v(xcmfb1.sa)={-1.0051+1.1550*vdd}
+.nodeset v(xcmfb1.sb)={-0.9891+1.1421*vdd}
+.nodeset v(xcmfb1.sn3)={-0.0223+0.5166*vdd}
+.nodeset v(xcmfb1.sp3)={-0.0223+0.5166*vdd}
+.nodeset v(xcmfb1.sr)={1.7622-0.7895*vdd}
 .nodeset v(xcmfb1.xrc.dt)={0.0000+0.0000*vdd}
+.nodeset v(xcmfb1.xrd.dt)={0.0000+0.0000*vdd}
 .nodeset v(xcmfb1.xrsn1.dt)={0.0000+0.0000*vdd}
 .nodeset v(xcmfb1.xrsn2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xcmfb1.xrsn3.dt)={0.0000+0.0000*vdd}
@@ -152,24 +127,19 @@
 .nodeset v(xcmfb1.xrsp2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xcmfb1.xrsp3.dt)={0.0000+0.0000*vdd}
 .nodeset v(xcmfb1.xrsp4.dt)={0.0000+0.0000*vdd}
-.nodeset v(xcmfb1.xrz.dt)={0.0000+0.0000*vdd}
-.nodeset v(xcmfb2.da)={-1.2859+1.8381*vdd}
-.nodeset v(xcmfb2.db)={-1.2887+1.8418*vdd}
-.nodeset v(xcmfb2.mid)={-0.0022+0.5032*vdd}
-.nodeset v(xcmfb2.nb)={0.9845-0.6518*vdd}
-.nodeset v(xcmfb2.sc)={2.0662-1.0322*vdd}
-.nodeset v(xcmfb2.sn1)={-0.0020+0.5031*vdd}
-.nodeset v(xcmfb2.sn2)={-0.0021+0.5031*vdd}
-.nodeset v(xcmfb2.sn3)={-0.0022+0.5032*vdd}
-.nodeset v(xcmfb2.sp1)={-0.0020+0.5031*vdd}
-.nodeset v(xcmfb2.sp2)={-0.0021+0.5031*vdd}
-.nodeset v(xcmfb2.sp3)={-0.0022+0.5032*vdd}
-.nodeset v(xcmfb2.sr)={1.7699-0.7978*vdd}
-.nodeset v(xcmfb2.tail)={-1.0187+1.2063*vdd}
-.nodeset v(xcmfb2.vi)={1.2907-0.7666*vdd}
-.nodeset v(xcmfb2.vz)={1.2907-0.7666*vdd}
-.nodeset v(xcmfb2.xci.1)={1.2907-0.7666*vdd}
+.nodeset v(xcmfb2.bt)={-1.0575+1.1748*vdd}
+.nodeset v(xcmfb2.da)={-1.2021+1.5941*vdd}
+.nodeset v(xcmfb2.db)={-1.2083+1.5981*vdd}
+.nodeset v(xcmfb2.do)={-0.0218+0.0373*vdd}
+.nodeset v(xcmfb2.nb)={0.8677-0.4727*vdd}
+.nodeset v(xcmfb2.nbs)={0.2513-0.0397*vdd}
+.nodeset v(xcmfb2.pb)={-0.2176+0.9859*vdd}
+.nodeset v(xcmfb2.po)={-0.2179+0.9858*vdd}
+.nodeset v(xcmfb2.sb)={-0.9892+1.1421*vdd}
+.nodeset v(xcmfb2.sn1)={-0.0129+0.5143*vdd}
+.nodeset v(xcmfb2.sp1)={-0.0129+0.5143*vdd}
 .nodeset v(xcmfb2.xrc.dt)={0.0000+0.0000*vdd}
+.nodeset v(xcmfb2.xrd.dt)={0.0000+0.0000*vdd}
 .nodeset v(xcmfb2.xrsn1.dt)={0.0000+0.0000*vdd}
 .nodeset v(xcmfb2.xrsn2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xcmfb2.xrsn3.dt)={0.0000+0.0000*vdd}
@@ -178,95 +148,12 @@
 .nodeset v(xcmfb2.xrsp2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xcmfb2.xrsp3.dt)={0.0000+0.0000*vdd}
 .nodeset v(xcmfb2.xrsp4.dt)={0.0000+0.0000*vdd}
-.nodeset v(xcmfb2.xrz.dt)={0.0000+0.0000*vdd}
-.nodeset v(xcx2n.1)={-0.0146+0.5118*vdd}
-.nodeset v(xcx2p.1)={-0.0146+0.5118*vdd}
-.nodeset v(xcx3n.1)={-0.0146+0.5118*vdd}
-.nodeset v(xcx3p.1)={-0.0146+0.5118*vdd}
-.nodeset v(xdaca1.gn)={-1.1986+1.5403*vdd}
-.nodeset v(xdaca1.gp)={-1.1986+1.5403*vdd}
-.nodeset v(xdaca1.loadn)={-1.1047+1.4604*vdd}
-.nodeset v(xdaca1.loadp)={-1.1047+1.4604*vdd}
-.nodeset v(xdaca1.ninn)={0.1984-0.0209*vdd}
-.nodeset v(xdaca1.ninp)={0.1984-0.0209*vdd}
-.nodeset v(xdaca1.nu0n)={0.1998-0.0215*vdd}
-.nodeset v(xdaca1.nu0p)={0.1998-0.0215*vdd}
-.nodeset v(xdaca1.nu1n)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu1p)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu2n)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu2p)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu3n)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu3p)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu4n)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu4p)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu5n)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu5p)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu6n)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu6p)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu7n)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.nu7p)={0.2001-0.0153*vdd}
-.nodeset v(xdaca1.pinn)={-0.2360+1.0266*vdd}
-.nodeset v(xdaca1.pinp)={-0.2360+1.0266*vdd}
-.nodeset v(xdaca1.pu0n)={-0.2357+1.0264*vdd}
-.nodeset v(xdaca1.pu0p)={-0.2357+1.0264*vdd}
-.nodeset v(xdaca1.pu1n)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu1p)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu2n)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu2p)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu3n)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu3p)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu4n)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu4p)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu5n)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu5p)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu6n)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu6p)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu7n)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.pu7p)={-0.2383+1.0276*vdd}
-.nodeset v(xdaca1.tailn)={-1.0085+1.0914*vdd}
-.nodeset v(xdaca1.tailp)={-1.0085+1.0914*vdd}
-.nodeset v(xdaca2.gn)={-1.1987+1.5386*vdd}
-.nodeset v(xdaca2.gp)={-1.1987+1.5386*vdd}
-.nodeset v(xdaca2.loadn)={-1.1035+1.4612*vdd}
-.nodeset v(xdaca2.loadp)={-1.1035+1.4612*vdd}
-.nodeset v(xdaca2.ninn)={0.1985-0.0210*vdd}
-.nodeset v(xdaca2.ninp)={0.1985-0.0210*vdd}
-.nodeset v(xdaca2.nu0n)={0.1999-0.0222*vdd}
-.nodeset v(xdaca2.nu0p)={0.1999-0.0222*vdd}
-.nodeset v(xdaca2.nu1n)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu1p)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu2n)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu2p)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu3n)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu3p)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu4n)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu4p)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu5n)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu5p)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu6n)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu6p)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu7n)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.nu7p)={0.2003-0.0160*vdd}
-.nodeset v(xdaca2.pinn)={-0.2360+1.0272*vdd}
-.nodeset v(xdaca2.pinp)={-0.2360+1.0272*vdd}
-.nodeset v(xdaca2.pu0n)={-0.2357+1.0270*vdd}
-.nodeset v(xdaca2.pu0p)={-0.2357+1.0270*vdd}
-.nodeset v(xdaca2.pu1n)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu1p)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu2n)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu2p)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu3n)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu3p)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu4n)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu4p)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu5n)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu5p)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu6n)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu6p)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu7n)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.pu7p)={-0.2384+1.0282*vdd}
-.nodeset v(xdaca2.tailn)={-1.0079+1.0902*vdd}
-.nodeset v(xdaca2.tailp)={-1.0079+1.0902*vdd}
+.nodeset v(xcvh.1)={0.0000+1.0000*vdd}
+.nodeset v(xcvl.1)={0.0002+0.4999*vdd}
+.nodeset v(xcx2n.1)={-0.0385+0.5327*vdd}
+.nodeset v(xcx2p.1)={-0.0385+0.5327*vdd}
+.nodeset v(xcx3n.1)={-0.0359+0.5337*vdd}
+.nodeset v(xcx3p.1)={-0.0359+0.5337*vdd}
 .nodeset v(xr1n1.dt)={0.0000+0.0000*vdd}
 .nodeset v(xr1n2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xr1p1.dt)={0.0000+0.0000*vdd}
@@ -279,11 +166,9 @@
 .nodeset v(xr2p2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xr2p3.dt)={0.0000+0.0000*vdd}
 .nodeset v(xr2p4.dt)={0.0000+0.0000*vdd}
-.nodeset v(xy2n.dt)={0.0000+0.0000*vdd}
-.nodeset v(xy2p.dt)={0.0000+0.0000*vdd}
-.nodeset v(y2n)={-0.0000+0.0000*vdd}
-.nodeset v(y2p)={-0.0000+0.0000*vdd}
+.nodeset v(xrz1.dt)={0.0000+0.0000*vdd}
+.nodeset v(xrz2.dt)={0.0000+0.0000*vdd}
 .nodeset v(z1n)={-0.0000+0.0000*vdd}
 .nodeset v(z1p)={-0.0000+0.0000*vdd}
-.nodeset v(z2n)={-0.0000+0.0000*vdd}
-.nodeset v(z2p)={-0.0000+0.0000*vdd}
+.nodeset v(z2n)={0.0001+0.0000*vdd}
+.nodeset v(z2p)={0.0001+0.0000*vdd}

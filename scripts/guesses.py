@@ -6,7 +6,8 @@ point. Every node of the core that settles to within SPREAD_V at both codes
 gets a .nodeset whose value is the least-squares line through its three
 corner values against vdd (the decks know vdd but not the temperature), so
 that a run at any of those corners starts near its own settled point. Nodes that move with the code (the code lines and the
-switches' gates) get no guess.
+switches' gates) get no guess, and neither do the nodes inside a cell that the configuration simulates from its layout,
+because the extracted netlist names them differently.
 """
 
 import argparse
@@ -16,6 +17,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = [("tt", 1.2, 27), ("ss", 1.08, -40), ("ff", 1.32, 85)]
@@ -71,12 +73,28 @@ def ramp(process, vdd, temp, code, folder, reuse=False):
     return last_point(os.path.join(folder, "ramp_end.raw"))
 
 
-def core_node(name):
-    """The name inside the core, or None for a node outside it or inside a kit model."""
+def drawn_instances():
+    """Instance names in the core of the cells that the configuration simulates from their layout."""
+    with open(os.path.join(ROOT, "signoff", "denbi.toml"), "rb") as config:
+        drawn = {cell["name"] for cell in tomllib.load(config).get("cell", []) if "layout" in cell}
+    instances = set()
+    with open(os.path.join(ROOT, "spice", "denbi_core.sp")) as core:
+        for line in core:
+            words = line.split()
+            if words and words[0].startswith("x") and drawn & set(words[1:]):
+                instances.add(words[0])
+    return instances
+
+
+def core_node(name, skipped=frozenset()):
+    """The name inside the core, or None for a node outside it, inside a kit model or inside a drawn cell."""
     if not name.startswith(PREFIX):
         return None
     inner = name[len(PREFIX):]
-    if any(part.startswith(("nsg13", "nr")) and part != inner.split(".")[0] for part in inner.split(".")):
+    parts = inner.split(".")
+    if any(part.startswith(("nsg13", "nr")) and part != parts[0] for part in parts):
+        return None
+    if len(parts) > 1 and parts[0] in skipped:
         return None
     return inner
 
@@ -94,7 +112,8 @@ def main():
             arguments.build, f"{run[0][0]}_code{run[1]}"), arguments.reuse), runs))
     settled = dict(zip(runs, results))
 
-    nodes = sorted({core_node(name) for name in results[0]} - {None})
+    skipped = drawn_instances()
+    nodes = sorted({core_node(name, skipped) for name in results[0]} - {None})
     design = np.array([[1, vdd] for _, vdd, _ in CORNERS])
     guesses = {}
     for node in nodes:

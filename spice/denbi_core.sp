@@ -9,11 +9,12 @@ xcmfb1 n1p n1n vcm cmc1 int1 vbn vbnc vbp vbpc vdd vss cmfb
 xcmfb2 n2p n2n vcm cmc2 int2 vbn vbnc vbp vbpc vdd vss cmfb
 
 * cmfb integrators, each sized for its own loop. the n1 loop crosses about 2.3 times lower than the
-* n2 loop at the same code, so it gets the smaller capacitor. rz times ci stays near 5 us in both,
-* which puts the zero by the sense pole
+* n2 loop at the same code, so it gets the smaller capacitor and its zero sits by the sense pole.
+* at code 7 the n2 node's common mode still lags by about 40 degrees at 20 khz through the return
+* paths of the filter, so the n2 zero is put near 15 khz, below its crossing
 xrz1 int1 iz1 vss rhigh w=0.5e-6 l=960e-6 m=1 b=0
 xci1 iz1 vbn cap_cmim w=35.4e-6 l=35.4e-6 m=1
-xrz2 int2 iz2 vss rhigh w=0.5e-6 l=410e-6 m=1 b=0
+xrz2 int2 iz2 vss rhigh w=0.5e-6 l=820e-6 m=1 b=0
 xci2 iz2 vbn cap_cmim w=54e-6 l=54e-6 m=1
 
 * integrator gains, code set

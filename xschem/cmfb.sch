@@ -166,7 +166,7 @@ C {lab_pin.sym} 460 1470 0 1 {name=p118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 1500 0 0 {name=p119 sig_type=std_logic lab=bb}
 C {lab_pin.sym} 460 1530 0 1 {name=p120 sig_type=std_logic lab=up}
 C {lab_pin.sym} 460 1500 0 1 {name=p121 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1500 0 0 {name=Muth l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1500 0 0 {name=Muth l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 1470 0 1 {name=p122 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1500 0 0 {name=p123 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 900 1530 0 1 {name=p124 sig_type=std_logic lab=up}
@@ -181,8 +181,14 @@ T {normally off; long and narrow, so it leaks little at fast_hot} 1260 1560 0 0 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1500 0 0 {name=Muo l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1470 0 1 {name=p130 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1740 1500 0 0 {name=p131 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1780 1530 0 1 {name=p132 sig_type=std_logic lab=vi}
+C {lab_pin.sym} 1780 1530 0 1 {name=p132 sig_type=std_logic lab=uo}
 C {lab_pin.sym} 1780 1500 0 1 {name=p133 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1500 0 0 {name=Muc l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 1470 0 1 {name=p186 sig_type=std_logic lab=uo}
+C {lab_pin.sym} 2620 1500 0 0 {name=p187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2660 1530 0 1 {name=p188 sig_type=std_logic lab=vi}
+C {lab_pin.sym} 2660 1500 0 1 {name=p189 sig_type=std_logic lab=vss}
+T {ceiling: the boost stops near vdd - 0.55 V, where the output stage is already saturated} 2580 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1500 0 0 {name=Mdb l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1470 0 1 {name=p134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 1500 0 0 {name=p135 sig_type=std_logic lab=bb}
@@ -193,7 +199,7 @@ C {lab_pin.sym} 20 1770 0 1 {name=p138 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 1800 0 0 {name=p139 sig_type=std_logic lab=na}
 C {lab_pin.sym} 20 1830 0 1 {name=p140 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=p141 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1800 0 0 {name=Mdth l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1800 0 0 {name=Mdth l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1770 0 1 {name=p142 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 420 1800 0 0 {name=p143 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 460 1830 0 1 {name=p144 sig_type=std_logic lab=vss}
