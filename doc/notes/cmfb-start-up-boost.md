@@ -14,23 +14,33 @@ The cell now has a linear transconductor and a boost, both feeding vi, and the i
 |---|---|---|---|
 | linear pair | M1, M2 on split 0.5 uA tails, 1.8 Mohm rhigh between the sources | 1.15 uA | integrator gm near 0.5 uS, half copies into vi, every copy cascoded |
 | boost pair | Mb1, Mb2 on a 1 uA tail | 1 uA | drives two rectifiers |
-| rectifiers | one per direction, each compares one side of the boost pair with the other plus a quarter-tail threshold | 0.5 uA each | conducts only above the threshold, off at balance |
+| rectifiers | one per direction, each compares one side of the boost pair with the other plus a threshold of an eighth of the tail | 0.5 uA each | conducts only above the threshold, off at balance |
 | output stage | degenerated PMOS copy pair into the 2u/8u diode on vcmc | 2 uA | unchanged |
 
-The threshold is the input at which one side of the boost pair exceeds the other by the threshold current, 2 n UT atanh(Ith/Itail). With Ith near a quarter of the tail it is about 15 mV at slow_cold, 18 mV at tt and 22 mV at fast_hot, so the boost is off for the static common-mode errors of the nominal corners (1.3, 1.3 and 5.7 mV at tt, slow_cold and fast_hot). The rectifier diodes are long and narrow and the NMOS output device is a stack of two, because a long sg13_lv NMOS at fast_hot conducts several nA with 50 mV on its gate. With a 2u/8u diode and a single 2u/16u output the down rectifier leaked 8 nA into vi at fast_hot and moved the common mode by 12 mV.
+The threshold is the input at which one side of the boost pair exceeds the other by the threshold current, 2 n UT atanh(Ith/Itail). With Ith at an eighth of the tail it is about 7 mV at slow_cold, 8 mV at tt and 10 mV at fast_hot, so the boost stays off for the static common-mode errors of the nominal corners, 1.1 to 1.4 mV at tt and slow_cold and 5.0 to 5.4 mV at fast_hot at the end of the startup runs below. The first cut of the cell had a quarter of the tail and 15 to 22 mV. The rectifier diodes are long and narrow and the NMOS output device is a stack of two, because a long sg13_lv NMOS at fast_hot conducts several nA with 50 mV on its gate. With a 2u/8u diode and a single 2u/16u output the down rectifier leaked 8 nA into vi at fast_hot and moved the common mode by 12 mV.
 
 Ci is 1.9 pF for the N1 loop and 4.4 pF for the N2 loop, with Rz of 2.8 Mohm and 1.2 Mohm, so both zeros stay near 30 kHz.
 
+## Threshold and ceiling
+
+Two changes followed the first cut of this cell, once the N2 integrator had its 2.4 Mohm Rz (see the note on the margin of the N2 loop). Hand runs of the startup deck with the schematic DACA gave 33.8 us at tt but 60.7 us at slow_cold with them still missing.
+
+The boost pair left each state node near its 15 to 22 mV threshold, where only the linear path acts. At code 0 the loops cross at 4.5 to 10 kHz, so that last part decayed with a time constant of 20 to 35 us, and a node that stopped at 25 mV took tens of microseconds to enter the 20 mV band. The threshold currents (Muth, Mdth) are now an eighth of the boost tail, which puts the threshold near 8 mV at tt. That gave 23.9 us at tt and 14.0 us at fast_hot, but 69.1 us at slow_cold.
+
+At slow_cold the sense strings lag the state nodes by about 10 us, so the up boost keeps charging vi after n2 has already crossed vcm. vi2 wound up to 0.99 V, well past the 0.6 V or so at which the output stage is fully steered, and n2 rang about 20 mV below vcm for another 40 us on the way back. An NMOS device (Muc) in series with the up boost's output now has its gate on vdd, so the boost stops as vi nears vdd less an NMOS threshold, about 0.7 V at slow_cold. vi2 then peaks at 0.71 V. The down boost has no such floor, because a PMOS floor at slow_cold would sit close to vi's settled 0.45 to 0.47 V.
+
 ## Results
 
-| corner | startup, first cell | startup, this cell | row |
-|---|---|---|---|
-| tt | 80.0 us | 32.5 us | 50 us |
-| slow_cold | 94.0 us | 118.2 us | 50 us |
-| fast_hot | 48.0 us | 16.5 us | 50 us |
+| corner | startup, first cell | first cut of this cell | this cell | row |
+|---|---|---|---|---|
+| tt | 80.0 us | 32.5 us | 26.3 us | 50 us |
+| slow_cold | 94.0 us | 118.2 us | 36.1 us | 50 us |
+| fast_hot | 48.0 us | 16.5 us | 14.1 us | 50 us |
 
-Loop margins in the stability deck (hand runs, schematic): cmfb1 61.1 degrees at code 7 and 90.0 at code 0 at tt, 64.0 and 93.2 at slow_cold, 57.6 and 89.5 at fast_hot. cmfb2 reaches only 43.8 degrees at code 7 at tt (20.3 kHz) 42.7 at slow_cold (14.6 kHz) and 42.4 at fast_hot (26.7 kHz), against 57.6 degrees with the first cell at a similar crossing, so the cmfb_pm row is not met by this cell. rgc_pm read 56.1, 54.9 and 56.9 degrees at tt, slow_cold and fast_hot.
+The figures for this cell are from one signoff run of the startup bench at the three corners, samples 0, extracted DACA. The first two columns are hand runs with the schematic DACA.
+
+The loop margins are in the note on the N2 loop. With the first cut, cmfb2 at code 7 read 43.8, 42.7 and 42.4 degrees at tt, slow_cold and fast_hot, which the larger N2 Rz cures.
 
 ## Open
 
-slow_cold misses the row. The 20 Mohm strings lag the state nodes by 10 to 20 us there (at the end of the ramp N1 is 63 mV above vcm while the sensed midpoint is still 450 mV below it), so the boost acts late and N2 overshoots to 50 mV below vcm. At 1.08 V the integrator settles at 0.45 to 0.47 V, where the output stage's tail device leaves saturation, and the last 20 mV decay at a reduced loop gain. A wider output pair (16u/1u) and a stronger boost were tried and gave 83 us at slow_cold with the static error at fast_hot back at 13 mV, so neither is kept. The starting guesses (scripts/guesses.py) have not been regenerated for the new cell, so benches/start_core.sp and benches/start_top.sp still name the first cell's integrator nodes, which ngspice ignores. The levers left are the output stage's headroom at 1.08 V and a sense path with less delay.
+At 1.08 V vi still settles at 0.45 to 0.47 V, where the output stage's tail device has about 0.14 V across it, and the slowest part of the slow_cold start-up is the N1 node entering its band. The sense strings' 10 us lag at slow_cold is unchanged.
