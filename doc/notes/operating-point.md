@@ -15,6 +15,6 @@ Under mismatch the solver still fails at one code in 11 of 30 samples at slow_co
 
 The starting guesses are now written for every core node except those inside the drawn DACA, whose extracted netlist names its nodes differently. A guess on a missing node stopped ngspice with a nodeset syntax error, so the stability deck could not run on the extracted DACA until they were left out.
 
-The ac bench at slow_cold with 30 samples (signoff run, extracted DACA) lost the operating point in 5 samples, 2, 7, 19, 25 and 30, against 11 of 30 with the first CMFB. At tt, sample 2 now converges and sample 5 fails among the first 8 samples of a run that was stopped there.
+The ac bench at slow_cold with 30 samples (signoff run, extracted DACA) lost the operating point in 5 samples, 2, 7, 19, 25 and 30, against 11 of 30 with the first CMFB. At tt, sample 2 now converges, and samples 5 and 14 fail among the first 19 samples of a signoff run that was stopped there for time, so the tt row has no figure yet.
 
 A supply-ramp transient of slow_cold sample 2, from the netlist and seed of that signoff run, settles to a steady state in which n1 sits 19.8 mV above vcm and n2 18 mV below it, with the up boost of the N1 CMFB and the down boost of the N2 CMFB partly on. The linear pair's offset is the cause. Its degeneration puts 0.5 uA through 2.6 Mohm at slow_cold, so a 1% mismatch of the tails or of the half copies into vi reads as about 13 mV at the input, well past the boost threshold of about 7 mV. The boost then holds the error near 20 mV, and the operating point sits where a rectifier is at the edge of conduction, a steep and nearly flat-bottomed place for the solver, far from any guess. Whether the other failing samples go the same way has not been checked. The fix is a linear path with a smaller input-referred offset, less current through the degeneration or better-matched copies, which this note leaves open.
