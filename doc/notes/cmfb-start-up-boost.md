@@ -1,0 +1,46 @@
+# CMFB integrator windup and the start-up boost
+
+Figures here are from simulations of the schematic, in the runs named beside them. The hand runs used the startup deck through scripts/run with the cell netlist that xschem writes for the committed cmfb.
+
+## Cause
+
+In the first cell the integrator node vi was charged by a one-sixteenth copy of a 0.28 uA pair, about 9 nA. During the supply ramp the state nodes sit below vcm (the vcm divider rises first), so the integrator winds down to ground. After the ramp vi has to climb back to vbn (about 0.35 V at tt) at 9 nA into 2 pF, and N1 stays 30 to 35 mV high for most of that time. The startup deck gave 80.0 us at tt with the first cell (vi at 11 mV at the end of the ramp and 237 mV at 80 us).
+
+## Design
+
+The cell now has a linear transconductor and a boost, both feeding vi, and the integrator's Rz and Ci sit beside each instance in the core.
+
+| part | devices | current | role |
+|---|---|---|---|
+| linear pair | M1, M2 on split 0.5 uA tails, 1.8 Mohm rhigh between the sources | 1.15 uA | integrator gm near 0.5 uS, half copies into vi, every copy cascoded |
+| boost pair | Mb1, Mb2 on a 1 uA tail | 1 uA | drives two rectifiers |
+| rectifiers | one per direction, each compares one side of the boost pair with the other plus a threshold of an eighth of the tail | 0.5 uA each | conducts only above the threshold, off at balance |
+| output stage | degenerated PMOS copy pair into the 2u/8u diode on vcmc | 2 uA | unchanged |
+
+The threshold is the input at which one side of the boost pair exceeds the other by the threshold current, 2 n UT atanh(Ith/Itail). With Ith at an eighth of the tail it is about 7 mV at slow_cold, 8 mV at tt and 10 mV at fast_hot, so the boost stays off for the static common-mode errors of the nominal corners, 1.1 to 1.4 mV at tt and slow_cold and 5.0 to 5.4 mV at fast_hot at the end of the startup runs below. The first cut of the cell had a quarter of the tail and 15 to 22 mV. The rectifier diodes are long and narrow and the NMOS output device is a stack of two, because a long sg13_lv NMOS at fast_hot conducts several nA with 50 mV on its gate. With a 2u/8u diode and a single 2u/16u output the down rectifier leaked 8 nA into vi at fast_hot and moved the common mode by 12 mV.
+
+Ci is 1.9 pF for the N1 loop and 4.4 pF for the N2 loop, with Rz of 2.8 Mohm and 1.2 Mohm, so both zeros stay near 30 kHz.
+
+## Threshold and ceiling
+
+Two changes followed the first cut of this cell, once the N2 integrator had its 2.4 Mohm Rz (see the note on the margin of the N2 loop). Hand runs of the startup deck with the schematic DACA gave 33.8 us at tt but 60.7 us at slow_cold with them still missing.
+
+The boost pair left each state node near its 15 to 22 mV threshold, where only the linear path acts. At code 0 the loops cross at 4.5 to 10 kHz, so that last part decayed with a time constant of 20 to 35 us, and a node that stopped at 25 mV took tens of microseconds to enter the 20 mV band. The threshold currents (Muth, Mdth) are now an eighth of the boost tail, which puts the threshold near 8 mV at tt. That gave 23.9 us at tt and 14.0 us at fast_hot, but 69.1 us at slow_cold.
+
+At slow_cold the sense strings lag the state nodes by about 10 us, so the up boost keeps charging vi after n2 has already crossed vcm. vi2 wound up to 0.99 V, well past the 0.6 V or so at which the output stage is fully steered, and n2 rang about 20 mV below vcm for another 40 us on the way back. An NMOS device (Muc) in series with the up boost's output now has its gate on vdd, so the boost stops as vi nears vdd less an NMOS threshold, about 0.7 V at slow_cold. vi2 then peaks at 0.71 V. The down boost has no such floor, because a PMOS floor at slow_cold would sit close to vi's settled 0.45 to 0.47 V.
+
+## Results
+
+| corner | startup, first cell | first cut of this cell | this cell | row |
+|---|---|---|---|---|
+| tt | 80.0 us | 32.5 us | 26.3 us | 50 us |
+| slow_cold | 94.0 us | 118.2 us | 36.1 us | 50 us |
+| fast_hot | 48.0 us | 16.5 us | 14.1 us | 50 us |
+
+The figures for this cell are from one signoff run of the startup bench at the three corners, samples 0, extracted DACA. The first two columns are hand runs with the schematic DACA.
+
+The loop margins are in the note on the N2 loop. With the first cut, cmfb2 at code 7 read 43.8, 42.7 and 42.4 degrees at tt, slow_cold and fast_hot, which the larger N2 Rz cures.
+
+## Open
+
+At 1.08 V vi still settles at 0.45 to 0.47 V, where the output stage's tail device has about 0.14 V across it, and the slowest part of the slow_cold start-up is the N1 node entering its band. The sense strings' 10 us lag at slow_cold is unchanged.
