@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (the document DENBI architecture) was reviewed before any design work, by readings that had only the specification (DENBI specification) and the architecture. The table keeps each finding with its failing case, the fix and the run that covers it. Cases 12 to 14 were found in a second reading of the architecture, and each was checked here by the shortest simulation that shows it. Every figure in the table comes from the schematic (no layout exists yet), from the run named in the last column or in the fix.
+The architecture (the document DENBI architecture) was reviewed before any design work, by readings that had only the specification (DENBI specification) and the architecture. The table keeps each finding with its failing case, the fix and the run that covers it. Cases A to C were found in a second reading of the architecture, and each was checked here by the shortest simulation that shows it. Figures in this first table come from the schematic, from the run named in the last column or in the fix.
 
 .. list-table::
    :header-rows: 1
@@ -67,18 +67,98 @@ The architecture (the document DENBI architecture) was reviewed before any desig
      - low
      - The clock runs for nine cycles around the load.
      - function
-   * - 12
+   * - A
      - A three-sigma offset of 0.1 uA per side in R2 and VCM 30 mV low push N2 out of its window at full scale, slow_cold.
      - medium
      - Held in part. With 0.1 uA of DC per side through R2 and vcm pulled 30 mV low, N2 spans 0.203 V to 0.821 V at slow_cold, past the 0.25 V edge as the case says, but THD is -49.5 dB against the -40 dB limit, so the row holds. The case is kept as a row of the project's configuration.
      - thd_headroom at slow_cold
-   * - 13
+   * - B
      - f0 ratio, Q and THD bind on extracted transistors, and a DACA-only configuration has no filter bench to show layout lag.
      - medium
      - Not built yet. The DACA's own analog configuration, when it is drawn, must run the whole-filter ac and thd benches with the extracted DACA in both positions and hold f0_ratio, q_min, q_max and thd to the same limits. The rule stands in the pending list.
      - pending: the DACA layout and its configuration
-   * - 14
+   * - C
      - The start-up figure passes if VCM never comes up, since the nodes then sit within 20 mV of it.
      - medium
      - The start-up measurement also requires vcm within 30 mV of half the supply and counts from the later of the two conditions; a record where vcm never arrives gives no figure, so the row fails.
      - startup; test of measure.settle with vcm stuck at 0 V
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+The first circuit was reviewed from its netlists, benches and CI waveforms, and the revised plan by a further reading (DENBI design review, sections Review of the first circuit and Review of the revised plan). The table gives each finding as the project met it, with the fix built here and the run that covers it. Unless a row says otherwise, figures are from the CI run named in the README's results (signoff run on the filter's configuration, the DACA extracted in both positions and every other cell as schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 12
+     - Mismatch samples at slow_cold find no operating point, so the Monte Carlo rows are not judged.
+     - high
+     - @F12@
+     - f0_ratio_mc, q_min_mc and q_max_mc on 30 samples at slow_cold; make mc at tt; measure.oplog after every bench, which fails a run whose operating point fell back to a transient
+   * - 13
+     - The phase-lead remainder A Rz/R lifts HP at 4 f0 by 2.78 dB at fast_hot, takes CF1's loop to 25 degrees at code 7 and leaves LP at 10 f0 near -27 dB.
+     - high
+     - The stage phases were measured in place before any change (note on the stage phase in the filter). CF2 and CF3 became their own cell, sized for their own X node without the 1 pF, CF1 got a short mirror, and the DACA amplifier short diodes and a small pair. The lead product at code 7 fell from 0.022 to 0.0044 at tt and from 0.047 to 0.013 at fast_hot. The fall-back was not needed and was not built.
+     - passband, rgc_pm, the project's own lp_stopband row at every code and corner, and the stages bench
+   * - 14
+     - Start-up takes 74.5, 94.0 and 48.0 us against 50 us.
+     - high
+     - @F14@
+     - startup at every corner; cmfb_pm
+   * - 15
+     - DACA1's own loop has 37.5 to 43 degrees while DACA2 has 55 to 61 degrees.
+     - medium
+     - The DACA amplifier got three short diodes (1.8u/0.5u) per side and an 8u/0.5u pair, so the input node stays small and the gate-line pole high, and each DACA input carries 20 fF of cap_cmim placed in the core. The difference came from the shared vcm line coupling the loops, which is now decoupled once in the core (note on regulating loops and the shared vcm).
+     - rgc_pm, which includes DACA1 and DACA2 at codes 0 and 7
+   * - 16
+     - The noise bench read the voltage across the 20 kohm loads, whose own noise caps the figure at 54.8 dB.
+     - medium
+     - The bench reads the output noise current of the LP pins through a current-controlled source and writes each device's share. The five largest contributors (note on noise contributors) are the DACA input devices and three follower copies, and about half of each is flicker noise. The stretch row stays missed at about 47 dB.
+     - snr (stretch), scripts/noise_report.py with its tests
+   * - 17
+     - Untrimmed absolute f0 does not cover 125 kHz to 1 MHz at every corner.
+     - medium
+     - No change in this circuit. The datasheet will give the range at each corner, and calibration is left to later work as the specification allows.
+     - ac at every corner (f0 of every code is printed); f0_abs (stretch)
+   * - 18
+     - The xschem cells have no wires and cannot be read as circuits.
+     - low
+     - Not built yet. The drawn schematics are planned with the model and the datasheet.
+     - pending
+   * - 19
+     - The project's table gave a stale figure for the thd_headroom case.
+     - low
+     - Case A now names its run, and every figure in this document names the run that made it.
+     - this document
+   * - 20
+     - The stage-bandwidth targets did not close the lead cap, and in-filter lags were twice the bandwidth estimate.
+     - high
+     - The budget is kept in phase measured in place at f0 of code 7 at each corner (stages bench, with the leads and the segment sums). The lead product is 0.0044, 0.0014 and 0.013 at tt, slow_cold and fast_hot against 0.02.
+     - stages bench in the filter's configuration; passband, rgc_pm, lp_stopband
+   * - 21
+     - Scaling amplifier current with bandwidth would pass the power row, and DACA1's loop is not mended by smaller leads.
+     - medium
+     - Current was spent where the stage phase showed the lag (CF1 and the DACA amplifier), and taken from CF2 and CF3, which lost their 1 pF. DACA1 is mended on its own, as in row 15.
+     - power; rgc_pm at codes 0 and 7
+   * - 22
+     - The cmfb plant is A g_u Z_cm, so one cell sized at one code misplaces the other loop, and the linear time constants leave start-up beyond its row.
+     - high
+     - @F22@
+     - cmfb_pm at codes 0 and 7 at every corner; startup at every corner
+   * - 23
+     - R1, R2 and 5 pF alone predict f0 7% to 18% above the transistors.
+     - high
+     - Not built yet. The behavioural model and its bench are planned with the block data that the finding names.
+     - pending (model_f0)
+   * - 24
+     - The worst of 30 samples reaches near 3 sigma, and the Q mismatch term left out the damping copy and the loss returns.
+     - medium
+     - @F24@
+     - f0_ratio_mc, q_min_mc, q_max_mc on 30 samples at slow_cold; mismatch bench
