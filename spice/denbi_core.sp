@@ -53,8 +53,8 @@ xc1p n1p z1p cap_cmim w=57.7u l=57.7u m=1
 xc1n n1n z1n cap_cmim w=57.7u l=57.7u m=1
 xc2p n2p z2p cap_cmim w=57.7u l=57.7u m=1
 xc2n n2n z2n cap_cmim w=57.7u l=57.7u m=1
-xz1p z1p vrz vss vss sg13_lv_nmos w=9.5u l=4u ng=1 m=1
-xz1n z1n vrz vss vss sg13_lv_nmos w=9.5u l=4u ng=1 m=1
+xz1p z1p vrz vss vss sg13_lv_nmos w=8.2u l=4u ng=1 m=1
+xz1n z1n vrz vss vss sg13_lv_nmos w=8.2u l=4u ng=1 m=1
 xz2p z2p vrz vss vss sg13_lv_nmos w=13u l=4u ng=1 m=1
 xz2n z2n vrz vss vss sg13_lv_nmos w=13u l=4u ng=1 m=1
 
