@@ -52,44 +52,44 @@ C {lab_pin.sym} 1340 270 0 1 {name=p32 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1300 300 0 0 {name=p33 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1340 330 0 1 {name=p34 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1340 300 0 1 {name=p35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1760 300 0 0 {name=Rd w=0.5e-6 l=616e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1760 300 0 0 {name=Rd w=0.5e-6 l=123e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 270 0 1 {name=p36 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1760 330 0 1 {name=p37 sig_type=std_logic lab=sb}
-T {1.8 M between split tails sets the integrator gm near 0.5 uS} 1700 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 300 0 0 {name=Mta l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.36 M between split tails, the pair's gm is four times that of 1.8 M and its offset a sixth} 1700 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 300 0 0 {name=Mta l=16u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 270 0 1 {name=p38 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 2180 300 0 0 {name=p39 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2220 330 0 1 {name=p40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 330 0 1 {name=p40 sig_type=std_logic lab=tam}
 C {lab_pin.sym} 2220 300 0 1 {name=p41 sig_type=std_logic lab=vss}
-T {0.5 uA each side; tail mismatch times Rd is the pair's offset} 2140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mtb l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5 uA each side, stacked with Mtas for four times the area of the unit} 2140 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mtb l=16u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=p42 sig_type=std_logic lab=sb}
 C {lab_pin.sym} -20 600 0 0 {name=p43 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 630 0 1 {name=p44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 630 0 1 {name=p44 sig_type=std_logic lab=tbm}
 C {lab_pin.sym} 20 600 0 1 {name=p45 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 600 0 0 {name=Mpa l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 570 0 1 {name=p46 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 600 0 0 {name=Mpa l=4u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 570 0 1 {name=p46 sig_type=std_logic lab=pam}
 C {lab_pin.sym} 420 600 0 0 {name=p47 sig_type=std_logic lab=da}
 C {lab_pin.sym} 460 630 0 1 {name=p48 sig_type=std_logic lab=da}
 C {lab_pin.sym} 460 600 0 1 {name=p49 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 600 0 0 {name=Mpb l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 570 0 1 {name=p50 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 600 0 0 {name=Mpb l=4u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 570 0 1 {name=p50 sig_type=std_logic lab=pbm}
 C {lab_pin.sym} 860 600 0 0 {name=p51 sig_type=std_logic lab=db}
 C {lab_pin.sym} 900 630 0 1 {name=p52 sig_type=std_logic lab=db}
 C {lab_pin.sym} 900 600 0 1 {name=p53 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 600 0 0 {name=Mpo l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 570 0 1 {name=p54 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 600 0 0 {name=Mpo l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 570 0 1 {name=p54 sig_type=std_logic lab=pom}
 C {lab_pin.sym} 1300 600 0 0 {name=p55 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1340 630 0 1 {name=p56 sig_type=std_logic lab=po}
 C {lab_pin.sym} 1340 600 0 1 {name=p57 sig_type=std_logic lab=vdd}
-T {half copies, 0.3 uA into vi} 1260 660 0 0 0.2 0.2 {}
+T {half copies, 0.3 uA into vi. each copy and diode is a stack like the tails, since their mismatch over the pair's gm is most of the offset} 1260 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 600 0 0 {name=Mpoc l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 570 0 1 {name=p58 sig_type=std_logic lab=po}
 C {lab_pin.sym} 1740 600 0 0 {name=p59 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1780 630 0 1 {name=p60 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 1780 600 0 1 {name=p61 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=Mpbc l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 570 0 1 {name=p62 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=Mpbc l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 570 0 1 {name=p62 sig_type=std_logic lab=pbcm}
 C {lab_pin.sym} 2180 600 0 0 {name=p63 sig_type=std_logic lab=db}
 C {lab_pin.sym} 2220 630 0 1 {name=p64 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2220 600 0 1 {name=p65 sig_type=std_logic lab=vdd}
@@ -104,15 +104,15 @@ C {lab_pin.sym} 460 870 0 1 {name=p70 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 900 0 0 {name=p71 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 460 930 0 1 {name=p72 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 460 900 0 1 {name=p73 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 900 0 0 {name=Mnb l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 900 0 0 {name=Mnb l=16u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 870 0 1 {name=p74 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 860 900 0 0 {name=p75 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 900 930 0 1 {name=p76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 930 0 1 {name=p76 sig_type=std_logic lab=nbm}
 C {lab_pin.sym} 900 900 0 1 {name=p77 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 900 0 0 {name=Mno l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 900 0 0 {name=Mno l=16u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 870 0 1 {name=p78 sig_type=std_logic lab=no}
 C {lab_pin.sym} 1300 900 0 0 {name=p79 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1340 930 0 1 {name=p80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 930 0 1 {name=p80 sig_type=std_logic lab=nom}
 C {lab_pin.sym} 1340 900 0 1 {name=p81 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 900 0 0 {name=Mnoc l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 870 0 1 {name=p82 sig_type=std_logic lab=vi}
@@ -178,12 +178,12 @@ C {lab_pin.sym} 1300 1500 0 0 {name=p127 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1340 1530 0 1 {name=p128 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1340 1500 0 1 {name=p129 sig_type=std_logic lab=vdd}
 T {normally off; long and narrow, so it leaks little at fast_hot} 1260 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1500 0 0 {name=Muo l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1500 0 0 {name=Muo l=16u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1470 0 1 {name=p130 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1740 1500 0 0 {name=p131 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1780 1530 0 1 {name=p132 sig_type=std_logic lab=uo}
 C {lab_pin.sym} 1780 1500 0 1 {name=p133 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1500 0 0 {name=Muc l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1500 0 0 {name=Muc l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 1470 0 1 {name=p186 sig_type=std_logic lab=uo}
 C {lab_pin.sym} 2620 1500 0 0 {name=p187 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 1530 0 1 {name=p188 sig_type=std_logic lab=vi}
@@ -210,13 +210,13 @@ C {lab_pin.sym} 900 1770 0 1 {name=p146 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 860 1800 0 0 {name=p147 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 900 1830 0 1 {name=p148 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 1800 0 1 {name=p149 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1800 0 0 {name=Mdo l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1800 0 0 {name=Mdo l=16u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 1770 0 1 {name=p150 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 1300 1800 0 0 {name=p151 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1340 1830 0 1 {name=p152 sig_type=std_logic lab=do}
 C {lab_pin.sym} 1340 1800 0 1 {name=p153 sig_type=std_logic lab=vss}
 T {stacked, halves the off-state leakage at fast_hot} 1260 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1800 0 0 {name=Mdos l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1800 0 0 {name=Mdos l=16u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1770 0 1 {name=p154 sig_type=std_logic lab=do}
 C {lab_pin.sym} 1740 1800 0 0 {name=p155 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1780 1830 0 1 {name=p156 sig_type=std_logic lab=vss}
@@ -261,3 +261,43 @@ C {lab_pin.sym} 0 2430 0 1 {name=p183 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 440 2400 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 440 2370 0 1 {name=p184 sig_type=std_logic lab=vcmc}
 C {lab_pin.sym} 440 2430 0 1 {name=p185 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 2700 0 0 {name=Mtas l=16u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 2670 0 1 {name=p191 sig_type=std_logic lab=tam}
+C {lab_pin.sym} 3080 2700 0 0 {name=p192 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3120 2730 0 1 {name=p193 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 2700 0 1 {name=p194 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 3000 0 0 {name=Mtbs l=16u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 2970 0 1 {name=p195 sig_type=std_logic lab=tbm}
+C {lab_pin.sym} 3080 3000 0 0 {name=p196 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3120 3030 0 1 {name=p197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 3000 0 1 {name=p198 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 3300 0 0 {name=Mnbs l=16u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 3270 0 1 {name=p199 sig_type=std_logic lab=nbm}
+C {lab_pin.sym} 3080 3300 0 0 {name=p200 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 3120 3330 0 1 {name=p201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 3300 0 1 {name=p202 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 3600 0 0 {name=Mnos l=16u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 3570 0 1 {name=p203 sig_type=std_logic lab=nom}
+C {lab_pin.sym} 3080 3600 0 0 {name=p204 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 3120 3630 0 1 {name=p205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 3600 0 1 {name=p206 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 3900 0 0 {name=Mpas l=4u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 3930 0 1 {name=p207 sig_type=std_logic lab=pam}
+C {lab_pin.sym} 3080 3900 0 0 {name=p208 sig_type=std_logic lab=da}
+C {lab_pin.sym} 3120 3870 0 1 {name=p209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3120 3900 0 1 {name=p210 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 4200 0 0 {name=Mpbs l=4u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 4230 0 1 {name=p211 sig_type=std_logic lab=pbm}
+C {lab_pin.sym} 3080 4200 0 0 {name=p212 sig_type=std_logic lab=db}
+C {lab_pin.sym} 3120 4170 0 1 {name=p213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3120 4200 0 1 {name=p214 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 4500 0 0 {name=Mpos l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 4530 0 1 {name=p215 sig_type=std_logic lab=pom}
+C {lab_pin.sym} 3080 4500 0 0 {name=p216 sig_type=std_logic lab=da}
+C {lab_pin.sym} 3120 4470 0 1 {name=p217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3120 4500 0 1 {name=p218 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 4800 0 0 {name=Mpbcs l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 4830 0 1 {name=p219 sig_type=std_logic lab=pbcm}
+C {lab_pin.sym} 3080 4800 0 0 {name=p220 sig_type=std_logic lab=db}
+C {lab_pin.sym} 3120 4770 0 1 {name=p221 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3120 4800 0 1 {name=p222 sig_type=std_logic lab=vdd}

@@ -36,7 +36,7 @@ crz vrz vss 1p
 * rzl and ciw size the integrator of the instance, as beside xcmfb1 (n1) or xcmfb2 (n2) in the core
 * x stands for the current-follower inputs, held at vdd/2.
 * the probe sits between the cmfb output (tout) and the gates of the removal units (tin).
-.subckt loopcode0 vdd vss rcm=51.4k rz=7k rzl=960e-6 ciw=35.4e-6
+.subckt loopcode0 vdd vss rcm=51.4k rz=7k rzl=218e-6 ciw=74.3e-6
 xsupply vdd vss vcm vbn vbnc vbp vbpc vrz biasload
 ex x vss vdd vss 0.5
 vsup vdd vddcmfb dc 0
@@ -51,7 +51,7 @@ xsinkp np x tin vbnc vss removal1
 xsinkn nn x tin vbnc vss removal1
 .ends
 
-.subckt loopcode7 vdd vss rcm=4.29k rz=7k rzl=960e-6 ciw=35.4e-6
+.subckt loopcode7 vdd vss rcm=4.29k rz=7k rzl=218e-6 ciw=74.3e-6
 xsupply vdd vss vcm vbn vbnc vbp vbpc vrz biasload
 ex x vss vdd vss 0.5
 vsup vdd vddcmfb dc 0
