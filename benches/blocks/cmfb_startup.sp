@@ -4,8 +4,8 @@ cmfb start-up from a 10 us supply ramp with the reference on
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 xn1code0 vdd 0 loopcode0 rcm=51.4k rz=7k
 xn1code7 vdd 0 loopcode7 rcm=4.29k rz=7k
-xn2code0 vdd 0 loopcode0 rcm=154k rz=5k rzl=820e-6 ciw=54e-6
-xn2code7 vdd 0 loopcode7 rcm=42.9k rz=5k rzl=820e-6 ciw=54e-6
+xn2code0 vdd 0 loopcode0 rcm=154k rz=5k rzl=186e-6 ciw=113e-6
+xn2code7 vdd 0 loopcode7 rcm=42.9k rz=5k rzl=186e-6 ciw=113e-6
 
 .control
 set loops = ( n1code0 n1code7 n2code0 n2code7 )
