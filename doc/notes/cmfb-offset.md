@@ -36,8 +36,12 @@ The lower Rd raises the gm of the pair by about 4.4 at slow_cold, 4.0 at tt and 
 
 The block loop deck at slow_cold (hand run, schematic) showed the integrator from mid to vi unchanged within 0.5 dB at 1 kHz and 10 kHz, but the N2 loop at code 0 lost about 30 degrees and its crossing rose from 8.0 to 12.8 kHz. With Ci returned to vss instead of vbn the same deck gave 100 degrees for both N2 loops, for the first cell and for this one alike. The current of the larger capacitors into vbn moves the bias line that the output stage compares vi with, and that path now adds gain near the crossing.
 
-The stability bench at tt (signoff run, samples 0, extracted DACA) read cmfb1 at 95.0 degrees (9.0 kHz) at code 0 and 52.8 degrees (21.8 kHz) at code 7, cmfb2 at 79.1 degrees (14.7 kHz) and 43.5 degrees (25.0 kHz), against the specification's 45 degrees. cmfb2 at code 7 fails. rgc_pm read 56.2 degrees. The same bench with both Ci returned to vss lost the operating point in 14 analyses at tt, with the starting guesses of the present cell, so that run gave no figure.
+The stability bench at tt (signoff run, samples 0, extracted DACA) read cmfb1 at 95.0 degrees (9.0 kHz) at code 0 and 52.8 degrees (21.8 kHz) at code 7, cmfb2 at 79.1 degrees (14.7 kHz) and 43.5 degrees (25.0 kHz), against the specification's 45 degrees. cmfb2 at code 7 fails, where the first cell read 60.1 degrees at 27.4 kHz. rgc_pm read 56.2 degrees. The same bench with both Ci returned to vss lost the operating point in 14 analyses at tt, with the starting guesses of the present cell, so that run gave no figure.
+
+## Start-up
+
+The startup bench at slow_cold (signoff run, samples 0, extracted DACA) read 106.4 us with this cell, against 36.1 us with the first cell and the specification's 50 us. A trial with Rd at 246 um, Ci times 2.4, Rz over 2.4 and the boost outputs at m=2 read 72.6 us in the same bench and 7.3 mV of offset sigma at slow_cold in the offset runs above, so the start-up worsens about in step with the capacitors. The likely cause is the same return of Ci to vbn. During start-up the boost charges the integrators by several microamps, and the larger capacitors carry that current into the bias line of every sink in the filter. This has not been confirmed by a run yet.
 
 ## Open
 
-The cmfb2 loop at code 7 misses its margin with this cell, and slow_cold and fast_hot are given below where they were run. The offset at slow_cold is 3.5 mV, about half the boost threshold and not yet the quarter aimed at. The starting guesses were not regenerated and the Monte Carlo operating point was not run again with this cell. The DACA bench holds its own copy of the N1 integrator, still at the first cell's sizes.
+This cell is not ready to replace the first one. cmfb2 at code 7 misses its margin at tt, the start-up at slow_cold misses its row, and the stability bench at slow_cold and fast_hot was stopped after 25 minutes without a figure (the slow_cold run was still in gmin stepping), so those two corners count as failed. The next step is to return both integrator capacitors to vss and regenerate the starting guesses before the stability bench is run again, since that change alone restored the block deck's margins. The offset at slow_cold is 3.5 mV, about half the boost threshold and not yet the quarter aimed at. The Monte Carlo operating point was not run again with this cell. The DACA bench holds its own copy of the N1 integrator, still at the first cell's sizes.
