@@ -11,11 +11,12 @@ xcmfb2 n2p n2n vcm cmc2 int2 vbn vbnc vbp vbpc vdd vss cmfb
 * cmfb integrators, each sized for its own loop. the n1 loop crosses about 2.3 times lower than the
 * n2 loop at the same code, so it gets the smaller capacitor and its zero sits by the sense pole.
 * at code 7 the n2 node's common mode still lags by about 40 degrees at 20 khz through the return
-* paths of the filter, so the n2 zero is put near 15 khz, below its crossing
+* paths of the filter, so the n2 zero is put near 15 khz, below its crossing.
+* both capacitors return to vss. on vbn their charging current moved the bias line of every sink
 xrz1 int1 iz1 vss rhigh w=0.5e-6 l=218e-6 m=1 b=0
-xci1 iz1 vbn cap_cmim w=74.3e-6 l=74.3e-6 m=1
+xci1 iz1 vss cap_cmim w=74.3e-6 l=74.3e-6 m=1
 xrz2 int2 iz2 vss rhigh w=0.5e-6 l=186e-6 m=1 b=0
-xci2 iz2 vbn cap_cmim w=113e-6 l=113e-6 m=1
+xci2 iz2 vss cap_cmim w=113e-6 l=113e-6 m=1
 
 * integrator gains, code set
 xdaca1 a1p a1n a1s a1n n1p n1n b0 b1 b2 vcm cmd1 vbn vbnc vbp vbpc vdd vss daca
