@@ -42,7 +42,7 @@ ex x vss vdd vss 0.5
 vsup vdd vddcmfb dc 0
 xcmfb np nn vcm tout int vbn vbnc vbp vbpc vddcmfb vss cmfb
 xrz int iz vss rhigh w=0.5e-6 l={rzl} m=1 b=0
-xci iz vbn cap_cmim w={ciw} l={ciw} m=1
+xci iz vss cap_cmim w={ciw} l={ciw} m=1
 vprb tin tout dc 0 ac 0
 iprb vss tin dc 0 ac 0
 xp np x vbp vbpc vdd vss statenode a=1 rcm={rcm} rz={rz}
@@ -57,7 +57,7 @@ ex x vss vdd vss 0.5
 vsup vdd vddcmfb dc 0
 xcmfb np nn vcm tout int vbn vbnc vbp vbpc vddcmfb vss cmfb
 xrz int iz vss rhigh w=0.5e-6 l={rzl} m=1 b=0
-xci iz vbn cap_cmim w={ciw} l={ciw} m=1
+xci iz vss cap_cmim w={ciw} l={ciw} m=1
 vprb tin tout dc 0 ac 0
 iprb vss tin dc 0 ac 0
 xp np x vbp vbpc vdd vss statenode a=8 rcm={rcm} rz={rz}

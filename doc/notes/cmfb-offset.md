@@ -40,8 +40,8 @@ The stability bench at tt (signoff run, samples 0, extracted DACA) read cmfb1 at
 
 ## Start-up
 
-The startup bench at slow_cold (signoff run, samples 0, extracted DACA) read 106.4 us with this cell, against 36.1 us with the first cell and the specification's 50 us. A trial with Rd at 246 um, Ci times 2.4, Rz over 2.4 and the boost outputs at m=2 read 72.6 us in the same bench and 7.3 mV of offset sigma at slow_cold in the offset runs above, so the start-up worsens about in step with the capacitors. The likely cause is the same return of Ci to vbn. During start-up the boost charges the integrators by several microamps, and the larger capacitors carry that current into the bias line of every sink in the filter. This has not been confirmed by a run yet.
+The startup bench at slow_cold (signoff run, samples 0, extracted DACA) read 106.4 us with this cell and both capacitors on vbn, against 36.1 us with the first cell and the specification's 50 us. A trial with Rd at 246 um, Ci times 2.4, Rz over 2.4 and the boost outputs at m=2 read 72.6 us in the same bench and 7.3 mV of offset sigma at slow_cold in the offset runs above, so the start-up worsened about in step with the capacitors. During start-up the boost charges the integrators by several microamps, and capacitors on vbn carry that current into the bias line of every sink in the filter. Both capacitors now return to vss, and one signoff run of the startup bench (samples 0, extracted DACA) read 40.7 us at slow_cold, 18.6 us at tt and 12.6 us at fast_hot.
 
 ## Open
 
-This cell is not ready to replace the first one. cmfb2 at code 7 misses its margin at tt, the start-up at slow_cold misses its row, and the stability bench at slow_cold and fast_hot was stopped after 25 minutes without a figure (the slow_cold run was still in gmin stepping), so those two corners count as failed. The next step is to return both integrator capacitors to vss and regenerate the starting guesses before the stability bench is run again, since that change alone restored the block deck's margins. The offset at slow_cold is 3.5 mV, about half the boost threshold and not yet the quarter aimed at. The Monte Carlo operating point was not run again with this cell. The DACA bench holds its own copy of the N1 integrator, still at the first cell's sizes.
+The stability bench has not been run with the capacitors on vss. Its tt run with them on vss and the old starting guesses lost the operating point, and the runs with them on vbn miss cmfb2 at code 7 at tt, while at slow_cold and fast_hot they were stopped after 25 minutes without a figure (the slow_cold run was still in gmin stepping), so those corners count as failed. The starting guesses have to be regenerated before the stability bench and the Monte Carlo operating point are run again. The offset at slow_cold is 3.5 mV, about half the boost threshold and not yet the quarter aimed at. The DACA bench holds its own copy of the N1 integrator, still at the first cell's sizes and on vbn.
