@@ -44,4 +44,4 @@ The startup bench at slow_cold (signoff run, samples 0, extracted DACA) read 106
 
 ## Open
 
-The stability bench has not been run with the capacitors on vss. Its tt run with them on vss and the old starting guesses lost the operating point, and the runs with them on vbn miss cmfb2 at code 7 at tt, while at slow_cold and fast_hot they were stopped after 25 minutes without a figure (the slow_cold run was still in gmin stepping), so those corners count as failed. The starting guesses have to be regenerated before the stability bench and the Monte Carlo operating point are run again. The offset at slow_cold is 3.5 mV, about half the boost threshold and not yet the quarter aimed at. The DACA bench holds its own copy of the N1 integrator, still at the first cell's sizes and on vbn.
+The stability bench has not been run with the capacitors on vss. Its tt run with them on vss and the old starting guesses lost the operating point, and the runs with them on vbn miss cmfb2 at code 7 at tt, while at slow_cold and fast_hot they were stopped after 25 minutes without a figure (the slow_cold run was still in gmin stepping), so those corners count as failed. The starting guesses are regenerated for this cell, but the stability bench and the Monte Carlo operating point have not been run with them. The offset at slow_cold is 3.5 mV, about half the boost threshold and not yet the quarter aimed at. The DACA bench holds its own copy of the N1 integrator, still at the first cell's sizes and on vbn.
