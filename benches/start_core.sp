@@ -1,127 +1,145 @@
 * starting guesses for the core as xdut., written by scripts/guesses.py from supply-ramp transients at tt, slow_cold and fast_hot;
 * regenerate after a change to a cell or to the core
-.nodeset v(xdut.spare)={-1.1544+1.5015*vdd}
-.nodeset v(xdut.vbn)={0.8668-0.4329*vdd}
-.nodeset v(xdut.vbnc)={1.4947-0.8798*vdd}
-.nodeset v(xdut.vbp)={-1.1607+1.5170*vdd}
-.nodeset v(xdut.vbpc)={-1.5264+1.7717*vdd}
-.nodeset v(xdut.vcm)={0.0003+0.4999*vdd}
-.nodeset v(xdut.vrz)={0.7858-0.1957*vdd}
-.nodeset v(xdut.x2n)={-0.0374+0.5329*vdd}
-.nodeset v(xdut.x3n)={-0.0340+0.5340*vdd}
-.nodeset v(xdut.xbias.pd)={-0.2603+1.0561*vdd}
-.nodeset v(xdut.xbias.pnd)={0.1613+0.0218*vdd}
-.nodeset v(xdut.xbias.sn)={0.2792-0.0865*vdd}
-.nodeset v(xdut.xbias.sp1)={-0.2766+1.0726*vdd}
-.nodeset v(xdut.xbias.sp2)={-0.2631+1.0609*vdd}
-.nodeset v(xdut.xbias.xcz.1)={0.7858-0.1957*vdd}
+.nodeset v(xdut.a2n)={-0.1201+0.6074*vdd}
+.nodeset v(xdut.spare)={-1.1243+1.4798*vdd}
+.nodeset v(xdut.vbn)={0.8676-0.4326*vdd}
+.nodeset v(xdut.vbnc)={1.4951-0.8785*vdd}
+.nodeset v(xdut.vbp)={-1.1615+1.5166*vdd}
+.nodeset v(xdut.vbpc)={-1.5290+1.7709*vdd}
+.nodeset v(xdut.vcm)={-0.0000+0.5000*vdd}
+.nodeset v(xdut.vrz)={0.7866-0.1949*vdd}
+.nodeset v(xdut.x2n)={-0.0257+0.5256*vdd}
+.nodeset v(xdut.x3n)={-0.0486+0.5435*vdd}
+.nodeset v(xdut.xbias.pd)={-0.2621+1.0555*vdd}
+.nodeset v(xdut.xbias.pnd)={0.1614+0.0228*vdd}
+.nodeset v(xdut.xbias.sn)={0.2794-0.0855*vdd}
+.nodeset v(xdut.xbias.sp1)={-0.2784+1.0719*vdd}
+.nodeset v(xdut.xbias.sp2)={-0.2649+1.0603*vdd}
+.nodeset v(xdut.xbias.xcz.1)={0.7866-0.1949*vdd}
 .nodeset v(xdut.xbias.xrc1.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xbias.xrc2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xbias.xrf.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xbias.xrn.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xbias.xrp1.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xbias.xrp2.dt)={0.0000+0.0000*vdd}
-.nodeset v(xdut.xbias.zd)={-0.2487+1.0460*vdd}
-.nodeset v(xdut.xbias.zg)={1.0906-0.6922*vdd}
-.nodeset v(xdut.xbias.zq)={-0.2523+1.0480*vdd}
-.nodeset v(xdut.xbias.zs)={-0.0425+0.0924*vdd}
-.nodeset v(xdut.xcf1n.d1)={-0.9806+1.3640*vdd}
-.nodeset v(xdut.xcf1n.n0)={0.1998-0.0118*vdd}
-.nodeset v(xdut.xcf1n.n0b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf1n.n1)={0.1989-0.0105*vdd}
-.nodeset v(xdut.xcf1n.n1b)={-0.0283+0.0606*vdd}
-.nodeset v(xdut.xcf1n.n2)={0.2005-0.0125*vdd}
-.nodeset v(xdut.xcf1n.n2b)={-0.0281+0.0604*vdd}
-.nodeset v(xdut.xcf1n.s0)={-0.2413+1.0416*vdd}
-.nodeset v(xdut.xcf1n.s1)={-0.2412+1.0417*vdd}
-.nodeset v(xdut.xcf1n.s2)={-0.2412+1.0415*vdd}
-.nodeset v(xdut.xcf1n.t)={-0.9377+1.0071*vdd}
-.nodeset v(xdut.xcf1n.tb)={1.0521-0.6298*vdd}
-.nodeset v(xdut.xcf1p.d1)={-0.9806+1.3640*vdd}
-.nodeset v(xdut.xcf1p.n0)={0.1998-0.0118*vdd}
-.nodeset v(xdut.xcf1p.n0b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf1p.n1)={0.1989-0.0105*vdd}
-.nodeset v(xdut.xcf1p.n1b)={-0.0283+0.0606*vdd}
-.nodeset v(xdut.xcf1p.n2)={0.2005-0.0125*vdd}
-.nodeset v(xdut.xcf1p.n2b)={-0.0281+0.0604*vdd}
-.nodeset v(xdut.xcf1p.s0)={-0.2413+1.0416*vdd}
-.nodeset v(xdut.xcf1p.s1)={-0.2412+1.0417*vdd}
-.nodeset v(xdut.xcf1p.s2)={-0.2412+1.0415*vdd}
-.nodeset v(xdut.xcf1p.t)={-0.9377+1.0071*vdd}
-.nodeset v(xdut.xcf1p.tb)={1.0521-0.6298*vdd}
-.nodeset v(xdut.xcf2n.d1)={-0.8563+1.1793*vdd}
-.nodeset v(xdut.xcf2n.g)={-1.1576+1.5084*vdd}
-.nodeset v(xdut.xcf2n.n0)={0.1990-0.0112*vdd}
-.nodeset v(xdut.xcf2n.n0b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf2n.n1)={0.1978-0.0096*vdd}
-.nodeset v(xdut.xcf2n.n1b)={-0.0283+0.0607*vdd}
-.nodeset v(xdut.xcf2n.n2)={0.2003-0.0123*vdd}
-.nodeset v(xdut.xcf2n.n2b)={-0.0281+0.0604*vdd}
-.nodeset v(xdut.xcf2n.n3)={0.1998-0.0118*vdd}
-.nodeset v(xdut.xcf2n.n3b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf2n.n4)={0.1994-0.0118*vdd}
-.nodeset v(xdut.xcf2n.n4b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf2n.s0)={-0.2541+1.0524*vdd}
-.nodeset v(xdut.xcf2n.s1)={-0.2541+1.0526*vdd}
-.nodeset v(xdut.xcf2n.s2)={-0.2539+1.0523*vdd}
-.nodeset v(xdut.xcf2n.s3)={-0.2539+1.0523*vdd}
-.nodeset v(xdut.xcf2n.s4)={-0.2540+1.0523*vdd}
-.nodeset v(xdut.xcf2n.t)={-0.9951+1.0584*vdd}
-.nodeset v(xdut.xcf2n.tb)={1.0521-0.6298*vdd}
-.nodeset v(xdut.xcf2p.d1)={-0.8563+1.1793*vdd}
-.nodeset v(xdut.xcf2p.g)={-1.1576+1.5084*vdd}
-.nodeset v(xdut.xcf2p.n0)={0.1990-0.0112*vdd}
-.nodeset v(xdut.xcf2p.n0b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf2p.n1)={0.1978-0.0096*vdd}
-.nodeset v(xdut.xcf2p.n1b)={-0.0283+0.0607*vdd}
-.nodeset v(xdut.xcf2p.n2)={0.2003-0.0123*vdd}
-.nodeset v(xdut.xcf2p.n2b)={-0.0281+0.0604*vdd}
-.nodeset v(xdut.xcf2p.n3)={0.1998-0.0118*vdd}
-.nodeset v(xdut.xcf2p.n3b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf2p.n4)={0.1994-0.0118*vdd}
-.nodeset v(xdut.xcf2p.n4b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf2p.s0)={-0.2541+1.0524*vdd}
-.nodeset v(xdut.xcf2p.s1)={-0.2541+1.0526*vdd}
-.nodeset v(xdut.xcf2p.s2)={-0.2539+1.0523*vdd}
-.nodeset v(xdut.xcf2p.s3)={-0.2539+1.0523*vdd}
-.nodeset v(xdut.xcf2p.s4)={-0.2540+1.0523*vdd}
-.nodeset v(xdut.xcf2p.t)={-0.9951+1.0584*vdd}
-.nodeset v(xdut.xcf2p.tb)={1.0521-0.6298*vdd}
-.nodeset v(xdut.xcf3n.d1)={-0.8598+1.1781*vdd}
-.nodeset v(xdut.xcf3n.n0)={0.1991-0.0111*vdd}
-.nodeset v(xdut.xcf3n.n0b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf3n.n1)={0.2002-0.0123*vdd}
-.nodeset v(xdut.xcf3n.n1b)={-0.0281+0.0604*vdd}
-.nodeset v(xdut.xcf3n.n2)={0.1998-0.0118*vdd}
-.nodeset v(xdut.xcf3n.n2b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf3n.n3)={0.2013-0.0118*vdd}
-.nodeset v(xdut.xcf3n.n3b)={-0.0281+0.0605*vdd}
-.nodeset v(xdut.xcf3n.n4)={0.1609+0.0218*vdd}
-.nodeset v(xdut.xcf3n.n4b)={-0.0299+0.0620*vdd}
-.nodeset v(xdut.xcf3n.t)={-0.9933+1.0590*vdd}
-.nodeset v(xdut.xcf3n.tb)={1.0521-0.6298*vdd}
-.nodeset v(xdut.xcf3p.d1)={-0.8598+1.1781*vdd}
-.nodeset v(xdut.xcf3p.n0)={0.1991-0.0111*vdd}
-.nodeset v(xdut.xcf3p.n0b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf3p.n1)={0.2002-0.0123*vdd}
-.nodeset v(xdut.xcf3p.n1b)={-0.0281+0.0604*vdd}
-.nodeset v(xdut.xcf3p.n2)={0.1998-0.0118*vdd}
-.nodeset v(xdut.xcf3p.n2b)={-0.0282+0.0605*vdd}
-.nodeset v(xdut.xcf3p.n3)={0.2013-0.0118*vdd}
-.nodeset v(xdut.xcf3p.n3b)={-0.0281+0.0605*vdd}
-.nodeset v(xdut.xcf3p.n4)={0.1609+0.0218*vdd}
-.nodeset v(xdut.xcf3p.n4b)={-0.0299+0.0620*vdd}
-.nodeset v(xdut.xcf3p.t)={-0.9933+1.0590*vdd}
-.nodeset v(xdut.xcf3p.tb)={1.0521-0.6298*vdd}
-.nodeset v(xdut.xcmfb1.bt)={-1.0580+1.1761*vdd}
-.nodeset v(xdut.xcmfb1.da)={-1.2023+1.5948*vdd}
-.nodeset v(xdut.xcmfb1.db)={-1.2084+1.5992*vdd}
-.nodeset v(xdut.xcmfb1.do)={-0.0203+0.0380*vdd}
-.nodeset v(xdut.xcmfb1.nb)={0.8678-0.4736*vdd}
-.nodeset v(xdut.xcmfb1.nbs)={0.2511-0.0409*vdd}
-.nodeset v(xdut.xcmfb1.pb)={-0.2174+0.9875*vdd}
-.nodeset v(xdut.xcmfb1.po)={-0.2181+0.9879*vdd}
-.nodeset v(xdut.xcmfb1.sb)={-0.9892+1.1425*vdd}
+.nodeset v(xdut.xbias.zd)={-0.2506+1.0455*vdd}
+.nodeset v(xdut.xbias.zg)={1.0910-0.6921*vdd}
+.nodeset v(xdut.xbias.zq)={-0.2542+1.0474*vdd}
+.nodeset v(xdut.xbias.zs)={-0.0423+0.0924*vdd}
+.nodeset v(xdut.xca2n.1)={-0.1201+0.6074*vdd}
+.nodeset v(xdut.xca2p.1)={-0.1201+0.6074*vdd}
+.nodeset v(xdut.xcf1n.d1)={-0.9814+1.3637*vdd}
+.nodeset v(xdut.xcf1n.n0)={0.1999-0.0108*vdd}
+.nodeset v(xdut.xcf1n.n0b)={-0.0280+0.0605*vdd}
+.nodeset v(xdut.xcf1n.n1)={0.1986-0.0092*vdd}
+.nodeset v(xdut.xcf1n.n1b)={-0.0281+0.0607*vdd}
+.nodeset v(xdut.xcf1n.n2)={0.2005-0.0113*vdd}
+.nodeset v(xdut.xcf1n.n2b)={-0.0279+0.0605*vdd}
+.nodeset v(xdut.xcf1n.s0)={-0.2466+1.0441*vdd}
+.nodeset v(xdut.xcf1n.s1)={-0.2467+1.0442*vdd}
+.nodeset v(xdut.xcf1n.s2)={-0.2465+1.0440*vdd}
+.nodeset v(xdut.xcf1n.t)={-0.9379+1.0066*vdd}
+.nodeset v(xdut.xcf1n.tb)={1.0525-0.6296*vdd}
+.nodeset v(xdut.xcf1p.d1)={-0.9814+1.3637*vdd}
+.nodeset v(xdut.xcf1p.n0)={0.1999-0.0108*vdd}
+.nodeset v(xdut.xcf1p.n0b)={-0.0280+0.0605*vdd}
+.nodeset v(xdut.xcf1p.n1)={0.1986-0.0092*vdd}
+.nodeset v(xdut.xcf1p.n1b)={-0.0281+0.0607*vdd}
+.nodeset v(xdut.xcf1p.n2)={0.2005-0.0113*vdd}
+.nodeset v(xdut.xcf1p.n2b)={-0.0279+0.0605*vdd}
+.nodeset v(xdut.xcf1p.s0)={-0.2466+1.0441*vdd}
+.nodeset v(xdut.xcf1p.s1)={-0.2467+1.0442*vdd}
+.nodeset v(xdut.xcf1p.s2)={-0.2465+1.0440*vdd}
+.nodeset v(xdut.xcf1p.t)={-0.9379+1.0066*vdd}
+.nodeset v(xdut.xcf1p.tb)={1.0525-0.6296*vdd}
+.nodeset v(xdut.xcf2n.d1)={-0.8715+1.1877*vdd}
+.nodeset v(xdut.xcf2n.n0)={0.1995-0.0104*vdd}
+.nodeset v(xdut.xcf2n.n0b)={-0.0280+0.0605*vdd}
+.nodeset v(xdut.xcf2n.n1)={0.1961-0.0074*vdd}
+.nodeset v(xdut.xcf2n.n1b)={-0.0282+0.0607*vdd}
+.nodeset v(xdut.xcf2n.n2)={0.1999-0.0110*vdd}
+.nodeset v(xdut.xcf2n.n2b)={-0.0279+0.0605*vdd}
+.nodeset v(xdut.xcf2n.n3)={0.1999-0.0108*vdd}
+.nodeset v(xdut.xcf2n.n3b)={-0.0280+0.0605*vdd}
+.nodeset v(xdut.xcf2n.n4)={0.2043-0.0140*vdd}
+.nodeset v(xdut.xcf2n.n4b)={-0.0279+0.0605*vdd}
+.nodeset v(xdut.xcf2n.s0)={-0.2757+1.0644*vdd}
+.nodeset v(xdut.xcf2n.s1)={-0.2762+1.0648*vdd}
+.nodeset v(xdut.xcf2n.s2)={-0.2757+1.0643*vdd}
+.nodeset v(xdut.xcf2n.s3)={-0.2757+1.0643*vdd}
+.nodeset v(xdut.xcf2n.s4)={-0.2747+1.0636*vdd}
+.nodeset v(xdut.xcf2n.t)={-0.9899+1.0548*vdd}
+.nodeset v(xdut.xcf2n.tb)={1.0525-0.6296*vdd}
+.nodeset v(xdut.xcf2p.d1)={-0.8715+1.1877*vdd}
+.nodeset v(xdut.xcf2p.n0)={0.1995-0.0104*vdd}
+.nodeset v(xdut.xcf2p.n0b)={-0.0280+0.0605*vdd}
+.nodeset v(xdut.xcf2p.n1)={0.1961-0.0074*vdd}
+.nodeset v(xdut.xcf2p.n1b)={-0.0282+0.0607*vdd}
+.nodeset v(xdut.xcf2p.n2)={0.1999-0.0110*vdd}
+.nodeset v(xdut.xcf2p.n2b)={-0.0279+0.0605*vdd}
+.nodeset v(xdut.xcf2p.n3)={0.1999-0.0108*vdd}
+.nodeset v(xdut.xcf2p.n3b)={-0.0280+0.0605*vdd}
+.nodeset v(xdut.xcf2p.n4)={0.2043-0.0140*vdd}
+.nodeset v(xdut.xcf2p.n4b)={-0.0279+0.0605*vdd}
+.nodeset v(xdut.xcf2p.s0)={-0.2757+1.0644*vdd}
+.nodeset v(xdut.xcf2p.s1)={-0.2762+1.0648*vdd}
+.nodeset v(xdut.xcf2p.s2)={-0.2757+1.0643*vdd}
+.nodeset v(xdut.xcf2p.s3)={-0.2757+1.0643*vdd}
+.nodeset v(xdut.xcf2p.s4)={-0.2747+1.0636*vdd}
+.nodeset v(xdut.xcf2p.t)={-0.9899+1.0548*vdd}
+.nodeset v(xdut.xcf2p.tb)={1.0525-0.6296*vdd}
+.nodeset v(xdut.xcf3n.d1)={-0.8436+1.1658*vdd}
+.nodeset v(xdut.xcf3n.n0)={0.1986-0.0097*vdd}
+.nodeset v(xdut.xcf3n.n0b)={-0.0280+0.0606*vdd}
+.nodeset v(xdut.xcf3n.n1)={0.2008-0.0116*vdd}
+.nodeset v(xdut.xcf3n.n1b)={-0.0279+0.0605*vdd}
+.nodeset v(xdut.xcf3n.n2)={0.1999-0.0108*vdd}
+.nodeset v(xdut.xcf3n.n2b)={-0.0280+0.0605*vdd}
+.nodeset v(xdut.xcf3n.n3)={0.1885-0.0015*vdd}
+.nodeset v(xdut.xcf3n.n3b)={-0.0281+0.0606*vdd}
+.nodeset v(xdut.xcf3n.n4)={0.1621+0.0220*vdd}
+.nodeset v(xdut.xcf3n.n4b)={-0.0297+0.0621*vdd}
+.nodeset v(xdut.xcf3n.s0)={-0.2403+1.0366*vdd}
+.nodeset v(xdut.xcf3n.s1)={-0.2399+1.0362*vdd}
+.nodeset v(xdut.xcf3n.s2)={-0.2400+1.0364*vdd}
+.nodeset v(xdut.xcf3n.s3)={-0.2422+1.0382*vdd}
+.nodeset v(xdut.xcf3n.s4)={-0.2472+1.0426*vdd}
+.nodeset v(xdut.xcf3n.t)={-1.0008+1.0633*vdd}
+.nodeset v(xdut.xcf3n.tb)={1.0525-0.6296*vdd}
+.nodeset v(xdut.xcf3p.d1)={-0.8436+1.1658*vdd}
+.nodeset v(xdut.xcf3p.n0)={0.1986-0.0097*vdd}
+.nodeset v(xdut.xcf3p.n0b)={-0.0280+0.0606*vdd}
+.nodeset v(xdut.xcf3p.n1)={0.2008-0.0116*vdd}
+.nodeset v(xdut.xcf3p.n1b)={-0.0279+0.0605*vdd}
+.nodeset v(xdut.xcf3p.n2)={0.1999-0.0108*vdd}
+.nodeset v(xdut.xcf3p.n2b)={-0.0280+0.0605*vdd}
+.nodeset v(xdut.xcf3p.n3)={0.1885-0.0015*vdd}
+.nodeset v(xdut.xcf3p.n3b)={-0.0281+0.0606*vdd}
+.nodeset v(xdut.xcf3p.n4)={0.1621+0.0220*vdd}
+.nodeset v(xdut.xcf3p.n4b)={-0.0297+0.0621*vdd}
+.nodeset v(xdut.xcf3p.s0)={-0.2403+1.0366*vdd}
+.nodeset v(xdut.xcf3p.s1)={-0.2399+1.0362*vdd}
+.nodeset v(xdut.xcf3p.s2)={-0.2400+1.0364*vdd}
+.nodeset v(xdut.xcf3p.s3)={-0.2422+1.0382*vdd}
+.nodeset v(xdut.xcf3p.s4)={-0.2472+1.0426*vdd}
+.nodeset v(xdut.xcf3p.t)={-1.0008+1.0633*vdd}
+.nodeset v(xdut.xcf3p.tb)={1.0525-0.6296*vdd}
+.nodeset v(xdut.xcmfb1.bt)={-1.0348+1.1571*vdd}
+.nodeset v(xdut.xcmfb1.da)={-1.2134+1.6049*vdd}
+.nodeset v(xdut.xcmfb1.db)={-1.2173+1.6056*vdd}
+.nodeset v(xdut.xcmfb1.nb)={0.8758-0.4791*vdd}
+.nodeset v(xdut.xcmfb1.nbm)={-0.0238+0.0521*vdd}
+.nodeset v(xdut.xcmfb1.nbs)={0.2518-0.0406*vdd}
+.nodeset v(xdut.xcmfb1.nom)={-0.0266+0.0528*vdd}
+.nodeset v(xdut.xcmfb1.pam)={-0.0014+0.9633*vdd}
+.nodeset v(xdut.xcmfb1.pb)={-0.2169+0.9850*vdd}
+.nodeset v(xdut.xcmfb1.pbcm)={0.0020+0.9602*vdd}
+.nodeset v(xdut.xcmfb1.pbm)={-0.0018+0.9632*vdd}
+.nodeset v(xdut.xcmfb1.po)={-0.2172+0.9845*vdd}
+.nodeset v(xdut.xcmfb1.pom)={0.0024+0.9604*vdd}
+.nodeset v(xdut.xcmfb1.sb)={-0.9924+1.1446*vdd}
+.nodeset v(xdut.xcmfb1.tam)={-0.0359+0.0708*vdd}
+.nodeset v(xdut.xcmfb1.tbm)={-0.0361+0.0710*vdd}
 .nodeset v(xdut.xcmfb1.xrc.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xcmfb1.xrd.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xcmfb1.xrsn1.dt)={0.0000+0.0000*vdd}
@@ -132,20 +150,23 @@
 .nodeset v(xdut.xcmfb1.xrsp2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xcmfb1.xrsp3.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xcmfb1.xrsp4.dt)={0.0000+0.0000*vdd}
-.nodeset v(xdut.xcmfb2.bb)={-1.1627+1.5701*vdd}
-.nodeset v(xdut.xcmfb2.bt)={-1.0556+1.1752*vdd}
-.nodeset v(xdut.xcmfb2.da)={-1.2030+1.5950*vdd}
-.nodeset v(xdut.xcmfb2.db)={-1.2079+1.5990*vdd}
-.nodeset v(xdut.xcmfb2.do)={-0.0226+0.0373*vdd}
-.nodeset v(xdut.xcmfb2.mid)={-0.0188+0.5144*vdd}
-.nodeset v(xdut.xcmfb2.nb)={0.8676-0.4735*vdd}
-.nodeset v(xdut.xcmfb2.nbs)={0.2512-0.0409*vdd}
-.nodeset v(xdut.xcmfb2.pb)={-0.2176+0.9875*vdd}
-.nodeset v(xdut.xcmfb2.po)={-0.2174+0.9875*vdd}
-.nodeset v(xdut.xcmfb2.sa)={-1.0037+1.1535*vdd}
-.nodeset v(xdut.xcmfb2.sb)={-0.9890+1.1424*vdd}
-.nodeset v(xdut.xcmfb2.sn3)={-0.0160+0.5144*vdd}
-.nodeset v(xdut.xcmfb2.sp3)={-0.0160+0.5144*vdd}
+.nodeset v(xdut.xcmfb2.da)={-1.2193+1.6049*vdd}
+.nodeset v(xdut.xcmfb2.db)={-1.2115+1.6055*vdd}
+.nodeset v(xdut.xcmfb2.nb)={0.8700-0.4775*vdd}
+.nodeset v(xdut.xcmfb2.nbm)={-0.0246+0.0523*vdd}
+.nodeset v(xdut.xcmfb2.nbs)={0.2536-0.0412*vdd}
+.nodeset v(xdut.xcmfb2.no)={0.2676-0.0446*vdd}
+.nodeset v(xdut.xcmfb2.nom)={-0.0249+0.0526*vdd}
+.nodeset v(xdut.xcmfb2.pam)={-0.0025+0.9633*vdd}
+.nodeset v(xdut.xcmfb2.pb)={-0.2189+0.9851*vdd}
+.nodeset v(xdut.xcmfb2.pbcm)={0.0031+0.9602*vdd}
+.nodeset v(xdut.xcmfb2.pbm)={-0.0007+0.9632*vdd}
+.nodeset v(xdut.xcmfb2.po)={-0.2100+0.9807*vdd}
+.nodeset v(xdut.xcmfb2.pom)={0.0013+0.9603*vdd}
+.nodeset v(xdut.xcmfb2.sb)={-0.9902+1.1446*vdd}
+.nodeset v(xdut.xcmfb2.sr)={1.7938-0.8140*vdd}
+.nodeset v(xdut.xcmfb2.tam)={-0.0357+0.0708*vdd}
+.nodeset v(xdut.xcmfb2.tbm)={-0.0360+0.0710*vdd}
 .nodeset v(xdut.xcmfb2.xrc.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xcmfb2.xrd.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xcmfb2.xrsn1.dt)={0.0000+0.0000*vdd}
@@ -156,12 +177,12 @@
 .nodeset v(xdut.xcmfb2.xrsp2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xcmfb2.xrsp3.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xcmfb2.xrsp4.dt)={0.0000+0.0000*vdd}
-.nodeset v(xdut.xcvh.1)={0.0000+1.0000*vdd}
-.nodeset v(xdut.xcvl.1)={0.0003+0.4999*vdd}
-.nodeset v(xdut.xcx2n.1)={-0.0374+0.5329*vdd}
-.nodeset v(xdut.xcx2p.1)={-0.0374+0.5329*vdd}
-.nodeset v(xdut.xcx3n.1)={-0.0340+0.5340*vdd}
-.nodeset v(xdut.xcx3p.1)={-0.0340+0.5340*vdd}
+.nodeset v(xdut.xcvh.1)={-0.0000+1.0000*vdd}
+.nodeset v(xdut.xcvl.1)={-0.0000+0.5000*vdd}
+.nodeset v(xdut.xcx2n.1)={-0.0257+0.5256*vdd}
+.nodeset v(xdut.xcx2p.1)={-0.0257+0.5256*vdd}
+.nodeset v(xdut.xcx3n.1)={-0.0486+0.5435*vdd}
+.nodeset v(xdut.xcx3p.1)={-0.0486+0.5435*vdd}
 .nodeset v(xdut.xr1n1.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xr1n2.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xr1p1.dt)={0.0000+0.0000*vdd}
@@ -176,7 +197,7 @@
 .nodeset v(xdut.xr2p4.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xrz1.dt)={0.0000+0.0000*vdd}
 .nodeset v(xdut.xrz2.dt)={0.0000+0.0000*vdd}
-.nodeset v(xdut.z1n)={0.0001+0.0000*vdd}
-.nodeset v(xdut.z1p)={0.0001+0.0000*vdd}
-.nodeset v(xdut.z2n)={0.0002+0.0000*vdd}
-.nodeset v(xdut.z2p)={0.0002+0.0000*vdd}
+.nodeset v(xdut.z1n)={-0.0001+0.0004*vdd}
+.nodeset v(xdut.z1p)={-0.0001+0.0004*vdd}
+.nodeset v(xdut.z2n)={-0.0012+0.0003*vdd}
+.nodeset v(xdut.z2p)={-0.0012+0.0003*vdd}
