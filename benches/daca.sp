@@ -11,8 +11,8 @@ xbias iref vcm vbn vbnc vbp vbpc vrz vdd 0 bias
 xcvh vdd vcm cap_cmim w=40u l=40u m=1
 xcvl vcm 0 cap_cmim w=40u l=40u m=1
 xcmfb n1p n1n vcm cmc int vbn vbnc vbp vbpc vdd 0 cmfb
-xrz int iz 0 rhigh w=0.5e-6 l=960e-6 m=1 b=0
-xci iz vbn cap_cmim w=35.4e-6 l=35.4e-6 m=1
+xrz int iz 0 rhigh w=0.5e-6 l=218e-6 m=1 b=0
+xci iz 0 cap_cmim w=74.3e-6 l=74.3e-6 m=1
 
 * 0.5 ua into each input in antiphase, through the impedance of a follower output
 iinp half inp dc 0 ac 0.5u
@@ -33,8 +33,8 @@ vproben outn n1n 0
 * to the other half; its other outputs drive the dummy load of the filter
 xc1p n1p z1p cap_cmim w=57.7u l=57.7u m=1
 xc1n n1n z1n cap_cmim w=57.7u l=57.7u m=1
-xz1p z1p vrz 0 0 sg13_lv_nmos w=9.5u l=4u ng=1 m=1
-xz1n z1n vrz 0 0 sg13_lv_nmos w=9.5u l=4u ng=1 m=1
+xz1p z1p vrz 0 0 sg13_lv_nmos w=8.2u l=4u ng=1 m=1
+xz1n z1n vrz 0 0 sg13_lv_nmos w=8.2u l=4u ng=1 m=1
 xr1p1 n1p r1p 0 rhigh w=1u l=60.7u m=1 b=0
 xr1p2 r1p x2p 0 rhigh w=1u l=60.7u m=1 b=0
 xr1n1 n1n r1n 0 rhigh w=1u l=60.7u m=1 b=0

@@ -166,12 +166,12 @@ C {lab_pin.sym} 460 1470 0 1 {name=p118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 1500 0 0 {name=p119 sig_type=std_logic lab=bb}
 C {lab_pin.sym} 460 1530 0 1 {name=p120 sig_type=std_logic lab=up}
 C {lab_pin.sym} 460 1500 0 1 {name=p121 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1500 0 0 {name=Muth l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1500 0 0 {name=Muth l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 1470 0 1 {name=p122 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1500 0 0 {name=p123 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 900 1530 0 1 {name=p124 sig_type=std_logic lab=up}
 C {lab_pin.sym} 900 1500 0 1 {name=p125 sig_type=std_logic lab=vdd}
-T {threshold current, an eighth of the boost tail} 820 1560 0 0 0.2 0.2 {}
+T {threshold current, a quarter of the boost tail, so that the solver finds the rectifiers well off at balance} 820 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1500 0 0 {name=Mud l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 1470 0 1 {name=p126 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 1500 0 0 {name=p127 sig_type=std_logic lab=up}
@@ -199,12 +199,12 @@ C {lab_pin.sym} 20 1770 0 1 {name=p138 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 1800 0 0 {name=p139 sig_type=std_logic lab=na}
 C {lab_pin.sym} 20 1830 0 1 {name=p140 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=p141 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1800 0 0 {name=Mdth l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1800 0 0 {name=Mdth l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1770 0 1 {name=p142 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 420 1800 0 0 {name=p143 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 460 1830 0 1 {name=p144 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 1800 0 1 {name=p145 sig_type=std_logic lab=vss}
-T {threshold current, an eighth of the boost tail} 380 1860 0 0 0.2 0.2 {}
+T {threshold current, a quarter of the boost tail} 380 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1800 0 0 {name=Mdd l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1770 0 1 {name=p146 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 860 1800 0 0 {name=p147 sig_type=std_logic lab=dn}

@@ -21,4 +21,4 @@ The rectifier diodes and their output devices (Mud, Muo, Mdd, Mdo) are off at ba
 
 The supply current at code 0 is 968.5 uA at tt with the new cells. The two cmfb instances draw about 6.5 uA each, 8 uA more in all than the first cells.
 
-The threshold currents Muth and Mdth are now an eighth of the boost tail, about 0.125 uA at the nominal corners (drawn value, not simulated again here), and the up boost's output passes through a ceiling device Muc that carries no current at balance. The power bench at tt read 1.11 mW with these cells (signoff run, schematic cells and extracted DACA), against the specification's 1.5 mW. The Monte Carlo operating point is in the note on the operating point lost at slow_cold.
+The threshold currents Muth and Mdth are now a quarter of the boost tail, about 0.25 uA at the nominal corners (drawn value, not simulated again here; see the note on the start-up boost for the change from an eighth), and the up boost's output passes through a ceiling device Muc that carries no current at balance. The power bench at tt read 1.11 mW with these cells (signoff run, schematic cells and extracted DACA), against the specification's 1.5 mW. The Monte Carlo operating point is in the note on the operating point lost at slow_cold.

@@ -44,3 +44,15 @@ The loop margins are in the note on the N2 loop. With the first cut, cmfb2 at co
 ## Open
 
 At 1.08 V vi still settles at 0.45 to 0.47 V, where the output stage's tail device has about 0.14 V across it, and the slowest part of the slow_cold start-up is the N1 node entering its band. The sense strings' 10 us lag at slow_cold is unchanged.
+
+## Threshold and the operating point
+
+With the stacked linear path (see the note on the CMFB offset) the threshold of an eighth of the tail still left the DC solver on the rectifiers' conduction edge. The ac bench at tt lost the operating point of code 6 and fell back to a transient (signoff sim of the ac bench at tt, samples 0), and the stb bench at slow_cold spent over 20 minutes in failed gmin and source stepping before it was stopped. Three thresholds were compared with the same starting guesses, each by signoff sim with samples 0 and the extracted DACA.
+
+| threshold current | startup at slow_cold | ac at tt | stb at tt and slow_cold |
+|---|---|---|---|
+| an eighth of the tail (Muth 1u/8u, Mdth 1u/16u) | 40.7 us | code 6 falls back to a transient | slow_cold stopped after 20 min in stepping |
+| three sixteenths (1.5u) | 42.1 us | three transient fallbacks | not run |
+| a quarter (2u) | 52.1 us | every code solves directly | every analysis solves directly |
+
+The quarter is kept, because every row depends on a clean operating point and the Monte Carlo rows on one for every sample. It puts the rectifiers well off at balance. Start-up then reads 37.9 us at tt and 21.7 us at fast_hot, and 52.1 us at slow_cold against the specification's 50 us, so the startup row stays open at slow_cold. Solver options (gminsteps and srcsteps of 100, itl1 of 1000) with the eighth made the ac bench at tt worse, not better.
