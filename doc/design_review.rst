@@ -40,7 +40,7 @@ The architecture (the document DENBI architecture) was reviewed before any desig
    * - 6
      - CF1 with the source's 1 pF cannot have a low input resistance and 45 degrees, and HP peaks at 4 f0.
      - high
-     - All followers are sized for 1.3 pF on X (X2 and X3 carry 1 pF each), with a 72 uA amplifier tail. The block bench gives 19 to 24 MHz of bandwidth with no peaking. In the filter, HP at 4 f0 still rises by 2.78 dB at fast_hot, code 7, and CF1's loop margin falls to 25 degrees there, because the phase-lead networks leave loop gain above their zero. Both are listed as unmet.
+     - CF1 is sized on its own for the source's 1 pF, and CF2 and CF3 are a separate cell sized for their own small X nodes, which took most of the lag out of the followers (rows 13 and 20). The passband and rgc_pm rows are met at every corner (README results).
      - stb (rgc_pm, CF1 with 1 pF); ac passband
    * - 7
      - The offset budget left out the DACA input sink, the removal sinks, CF1's input sink and the CMFB devices.
@@ -70,13 +70,13 @@ The architecture (the document DENBI architecture) was reviewed before any desig
    * - A
      - A three-sigma offset of 0.1 uA per side in R2 and VCM 30 mV low push N2 out of its window at full scale, slow_cold.
      - medium
-     - Held in part. With 0.1 uA of DC per side through R2 and vcm pulled 30 mV low, N2 spans 0.203 V to 0.821 V at slow_cold, past the 0.25 V edge as the case says, but THD is -49.5 dB against the -40 dB limit, so the row holds. The case is kept as a row of the project's configuration.
+     - Held in part. With 0.1 uA of DC per side through R2 and vcm pulled 30 mV low, N2 spans 0.203 V to 0.821 V at slow_cold, past the 0.25 V edge as the case says, but THD was -51.9 dB against the -40 dB limit in the CI run of the first circuit and -49.8 dB on the schematic after the follower change (thd_headroom at slow_cold), so the row held. The case is kept as a row of the project's configuration.
      - thd_headroom at slow_cold
    * - B
      - f0 ratio, Q and THD bind on extracted transistors, and a DACA-only configuration has no filter bench to show layout lag.
      - medium
-     - Not built yet. The DACA's own analog configuration, when it is drawn, must run the whole-filter ac and thd benches with the extracted DACA in both positions and hold f0_ratio, q_min, q_max and thd to the same limits. The rule stands in the pending list.
-     - pending: the DACA layout and its configuration
+     - The drawn DACA is given its layout in the filter's configuration, so every row of the filter (f0_ratio, q_min, q_max, thd and the rest) simulates the extracted DACA in both positions, capacitance only. The DACA's own configuration judges daca_gain_ratio on the extracted cell alone (note on the drawn DACA's wiring in the filter).
+     - every row of the filter's configuration; daca_gain_ratio and daca_gain_ratio_drawn
    * - C
      - The start-up figure passes if VCM never comes up, since the nodes then sit within 20 mV of it.
      - medium
@@ -100,7 +100,7 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
    * - 12
      - Mismatch samples at slow_cold find no operating point, so the Monte Carlo rows are not judged.
      - high
-     - @F12@
+     - Held in part. Every bias branch of the cmfb and bias cells carries 0.2 uA or more (note on the CMFB branch currents), and every core node outside the drawn DACA gets a .nodeset from supply-ramp transients at the three corners (scripts/guesses.py), which leaves the answer unchanged. A supply ramp of a failing sample showed the cause: the cmfb's linear path had an input-referred offset past its boost threshold, so a rectifier sat at its conduction edge. The linear path was stacked and less degenerated (offset sigma 21.8 mV to 3.5 mV at slow_cold, note on the CMFB offset) and the threshold raised to a quarter of the boost tail. The nominal corners now solve directly, but samples at slow_cold still fall back to a transient, so the three rows stay open with their counts in the pending list.
      - f0_ratio_mc, q_min_mc and q_max_mc on 30 samples at slow_cold; make mc at tt; measure.oplog after every bench, which fails a run whose operating point fell back to a transient
    * - 13
      - The phase-lead remainder A Rz/R lifts HP at 4 f0 by 2.78 dB at fast_hot, takes CF1's loop to 25 degrees at code 7 and leaves LP at 10 f0 near -27 dB.
@@ -110,7 +110,7 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
    * - 14
      - Start-up takes 74.5, 94.0 and 48.0 us against 50 us.
      - high
-     - @F14@
+     - The cmfb integrator has a microamp linear path (a degenerated pair on 0.5 uA tails) and a normally-off boost pair whose rectifiers conduct only above a threshold of a quarter of the boost tail, with a ceiling device that stops the integrator winding up at slow_cold (note on the start-up boost). Start-up reads 37.9 us at tt, 52.1 us at slow_cold and 21.7 us at fast_hot (signoff sim of the startup bench, samples 0). A threshold of an eighth gave 40.7 us at slow_cold but cost the operating point at tt, so the row stays open at slow_cold.
      - startup at every corner; cmfb_pm
    * - 15
      - DACA1's own loop has 37.5 to 43 degrees while DACA2 has 55 to 61 degrees.
@@ -150,7 +150,7 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
    * - 22
      - The cmfb plant is A g_u Z_cm, so one cell sized at one code misplaces the other loop, and the linear time constants leave start-up beyond its row.
      - high
-     - @F22@
+     - Each cmfb instance has its own integrator resistor and capacitor beside it in the core (N1 loop 218 um of rhigh and 74.3 um square of cap_cmim, N2 loop 186 um and 113 um square), with the N2 zero lowered for the common-mode lag of N2 at code 7 (note on the N2 loop margin). cmfb_pm reads 63.8 degrees at tt (signoff sim of the stb bench, samples 0), and the lowest loop at every corner is listed in the README's results.
      - cmfb_pm at codes 0 and 7 at every corner; startup at every corner
    * - 23
      - R1, R2 and 5 pF alone predict f0 7% to 18% above the transistors.
@@ -160,5 +160,5 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
    * - 24
      - The worst of 30 samples reaches near 3 sigma, and the Q mismatch term left out the damping copy and the loss returns.
      - medium
-     - @F24@
+     - The mismatch bench reads in place every element that sets f0 and Q at codes 0 and 7, over the samples at slow_cold that solved (note on the mismatch budget). Three sigma is 1.4% for the f0 ratio and 3.2% and 2.9% for Q at codes 0 and 7, about a third of each row's margin, so the copies were not resized for these rows. For the offset rows the follower sinks were stacked to four times their area (note on the follower sinks).
      - f0_ratio_mc, q_min_mc, q_max_mc on 30 samples at slow_cold; mismatch bench
