@@ -3,6 +3,8 @@
 .include benches/fixture.sp
 .include build/rtl/denbi_ctrl.spice
 xdut inp inn lpp lpn bpp bpn hpp hpn b0 b1 b2 iref vdd 0 denbi
+* the register holds code 0 from reset, the code that the starting guesses take
+.param code=0
 .include benches/start.sp
 xctrl clk rst_n load code0 code1 code2 b0 b1 b2 vdd 0 denbi_ctrl
 

@@ -1,13 +1,18 @@
-"""Write the filter benches' starting guesses from supply-ramp transients.
+"""Write the filter benches' starting guesses from supply-ramp transients and operating points.
 
-For each of the configuration's three corners and for codes 0 and 7,
-benches/ramp.sp ramps the supply with the reference on and keeps the last
-point. Every node of the core that settles to within SPREAD_V at both codes
-gets a .nodeset whose value is the least-squares line through its three
-corner values against vdd (the decks know vdd but not the temperature), so
-that a run at any of those corners starts near its own settled point. Nodes that move with the code (the code lines and the
-switches' gates) get no guess, and neither do the nodes inside a cell that the configuration simulates from its layout,
-because the extracted netlist names them differently.
+For each corner that the configuration's rows run at (tt, slow_cold, fast_hot,
+and fast_hot at 1.08 V) benches/ramp.sp ramps the supply with the reference on
+at every code and keeps the last point, and an operating point is solved from
+it, with the drawn cells extracted as signoff simulates them. (A point solved
+from the neighbouring code's point needed gmin stepping and at times fell back
+to a transient, since the code lines differ.) Every node of the core gets a .nodeset that picks its
+settled value by the process (the kit's NMOS oxide factor, which the corner
+libraries set), by the code and, between the two fast_hot supplies, by vdd, so
+that a run at any of those corners and codes starts at its own settled point and
+the solver needs no continuation. The guesses only start the solver: a sample
+under mismatch still solves its own circuit. Nodes inside kit models get none;
+a deck simulating a cell from its schematic warns of, and ignores, the guesses
+for the extracted cell's inner nodes.
 """
 
 import argparse
@@ -16,14 +21,19 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CORNERS = [("tt", 1.2, 27), ("ss", 1.08, -40), ("ff", 1.32, 85)]
-CODES = [0, 7]
-SPREAD_V = 0.03
+# (name, process, vdd, temp): every corner and supply that a row of signoff/denbi.toml runs at
+CORNERS = [("tt", "tt", 1.2, 27), ("slow_cold", "ss", 1.08, -40), ("fast_hot", "ff", 1.32, 85),
+           ("fast_hot_1.08", "ff", 1.08, 85)]
+CODES = list(range(8))
 PREFIX = "xdut.xcore."
+# the drawn cells, simulated extracted as signoff does (build/extracted, from signoff extract)
+EXTRACTED = "daca"
+# the kit's corner libraries set this NMOS oxide factor to 1.04 at ss, 0.96 at ff and 1.00 at tt
+PROCESS_PARAM = "sg13g2_lv_nmos_toxo"
+# values that differ by less than this between codes share one guess
+SAME_V = 0.0005
 # hierarchy of the core in each kind of bench
 TARGETS = {
     "benches/start.sp": "xdut.xcore.",
@@ -59,44 +69,98 @@ def last_point(path):
             if kind == "voltage" and name.startswith("v(")}
 
 
-def ramp(process, vdd, temp, code, folder, reuse=False):
-    if reuse and os.path.exists(os.path.join(folder, "ramp_end.raw")):
-        return last_point(os.path.join(folder, "ramp_end.raw"))
-    deck = os.path.join(folder, "ramp.sp")
+def run(deck_text, folder):
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "deck.sp")
+    with open(deck, "w") as copy:
+        copy.write(deck_text)
+    env = dict(os.environ, EXTRACTED=EXTRACTED)
+    return deck, env
+
+
+def ramp(corner, code, folder, reuse=False):
+    """Last point of a supply ramp at this corner and code."""
+    _, process, vdd, temp = corner
+    raw = os.path.join(folder, "ramp_end.raw")
+    if reuse and os.path.exists(raw):
+        return last_point(raw)
     with open(os.path.join(ROOT, "benches", "ramp.sp")) as source:
         text = source.read().replace(".param supply_start=0", f".param supply_start=0 code={code}")
-    os.makedirs(folder, exist_ok=True)
-    with open(deck, "w") as copy:
-        copy.write(text)
+    deck, env = run(text, folder)
     subprocess.run([os.path.join(ROOT, "scripts", "run"), deck, folder, process, str(vdd), str(temp)],
-                   check=True, cwd=ROOT)
-    return last_point(os.path.join(folder, "ramp_end.raw"))
+                   check=True, cwd=ROOT, env=env)
+    return last_point(raw)
 
 
-def drawn_instances():
-    """Instance names in the core of the cells that the configuration simulates from their layout."""
-    with open(os.path.join(ROOT, "signoff", "denbi.toml"), "rb") as config:
-        drawn = {cell["name"] for cell in tomllib.load(config).get("cell", []) if "layout" in cell}
-    instances = set()
-    with open(os.path.join(ROOT, "spice", "denbi_core.sp")) as core:
-        for line in core:
-            words = line.split()
-            if words and words[0].startswith("x") and drawn & set(words[1:]):
-                instances.add(words[0])
-    return instances
+def operating_point(corner, code, start, folder):
+    """Operating point at this corner and code, solved from the node voltages in start."""
+    _, process, vdd, temp = corner
+    with open(os.path.join(ROOT, "benches", "ramp.sp")) as source:
+        text = source.read()
+    head, tail = text.split(".control", 1)
+    head = head.replace(".param supply_start=0", f".param supply_start=1 code={code}")
+    nodesets = "".join(f".nodeset v({node})={value:.6f}\n" for node, value in start.items()
+                       if node.startswith(PREFIX) and kit_internal(node) is False)
+    text = head + nodesets + ".control\nset filetype=ascii\nop\nwrite op.raw\n.endc\n.end\n"
+    deck, env = run(text, folder)
+    subprocess.run([os.path.join(ROOT, "scripts", "run"), deck, folder, process, str(vdd), str(temp)],
+                   check=True, cwd=ROOT, env=env)
+    with open(os.path.join(folder, "run.log")) as log:
+        if "Transient op" in log.read():
+            sys.exit(f"guesses: the operating point in {folder} fell back to a transient")
+    return single_point(os.path.join(folder, "op.raw"))
 
 
-def core_node(name, skipped=frozenset()):
-    """The name inside the core, or None for a node outside it, inside a kit model or inside a drawn cell."""
-    if not name.startswith(PREFIX):
-        return None
-    inner = name[len(PREFIX):]
-    parts = inner.split(".")
-    if any(part.startswith(("nsg13", "nr")) and part != parts[0] for part in parts):
-        return None
-    if len(parts) > 1 and parts[0] in skipped:
-        return None
-    return inner
+def single_point(path):
+    """{node: voltage} of an ascii raw file of one point."""
+    with open(path) as raw:
+        lines = raw.read().split("\n")
+    start = lines.index("Variables:")
+    names = []
+    row = start + 1
+    while not lines[row].startswith("Values:"):
+        words = lines[row].split()
+        if words:
+            names.append((words[1], words[2]))
+        row += 1
+    values = []
+    for line in lines[row + 1:]:
+        words = line.split()
+        if words:
+            values.append(float(words[-1]))
+    if len(values) != len(names):
+        sys.exit(f"guesses: {path} has {len(values)} values for {len(names)} names")
+    return {name[2:-1]: value for (name, kind), value in zip(names, values)
+            if kind == "voltage" and name.startswith("v(") and "#" not in name}
+
+
+def kit_internal(name):
+    """True for a node inside a kit model (its parts start with nsg13 or nr below the instance)."""
+    parts = name.split(".")
+    return any(part.startswith(("nsg13", "nr")) for part in parts[1:])
+
+
+def select(values):
+    """A numparam expression that picks one of the eight code values by the deck's code."""
+    if max(values) - min(values) < SAME_V:
+        return f"{sum(values) / len(values):.4f}"
+    text = f"{values[-1]:.4f}"
+    for code in range(len(values) - 2, -1, -1):
+        text = f"(code<{code + 0.5}?{values[code]:.4f}:{text})"
+    return text
+
+
+def guess(node, points):
+    """The .nodeset expression of one node: by process, then code, with the fast_hot supply slope."""
+    def at(corner, code):
+        return points[(corner, code)][PREFIX + node]
+    slope = [(at("fast_hot", code) - at("fast_hot_1.08", code)) / (1.32 - 1.08) for code in CODES]
+    tt = select([at("tt", code) for code in CODES])
+    ss = select([at("slow_cold", code) for code in CODES])
+    ff = select([at("fast_hot_1.08", code) for code in CODES])
+    per_volt = select(slope)
+    return (f"{PROCESS_PARAM}>1.03?({ss})+({per_volt})*(vdd-1.08):"
+            f"({PROCESS_PARAM}<0.97?({ff})+({per_volt})*(vdd-1.08):({tt})+({per_volt})*(vdd-1.2))")
 
 
 def main():
@@ -106,31 +170,28 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="read the ramps already in the build folder")
     arguments = parser.parse_args()
 
+    subprocess.run(["signoff", "extract", "signoff/denbi.toml", EXTRACTED], check=True, cwd=ROOT)
+    ramps = [(corner, code) for corner in CORNERS for code in CODES]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        ends = dict(zip(ramps, pool.map(lambda job: ramp(*job, os.path.join(
+            arguments.build, f"{job[0][0]}_code{job[1]}"), arguments.reuse), ramps)))
     runs = [(corner, code) for corner in CORNERS for code in CODES]
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda run: ramp(*run[0], run[1], os.path.join(
-            arguments.build, f"{run[0][0]}_code{run[1]}"), arguments.reuse), runs))
-    settled = dict(zip(runs, results))
+        solved = pool.map(lambda job: operating_point(*job, ends[job], os.path.join(
+            arguments.build, f"{job[0][0]}_op{job[1]}")), runs)
+        points = {(corner[0], code): point for (corner, code), point in zip(runs, solved)}
 
-    skipped = drawn_instances()
-    nodes = sorted({core_node(name, skipped) for name in results[0]} - {None})
-    design = np.array([[1, vdd] for _, vdd, _ in CORNERS])
-    guesses = {}
-    for node in nodes:
-        values = np.array([[settled[(corner, code)][PREFIX + node] for code in CODES] for corner in CORNERS])
-        if np.max(np.abs(values[:, 0] - values[:, 1])) > SPREAD_V:
-            continue
-        guesses[node] = np.linalg.lstsq(design, values.mean(axis=1), rcond=None)[0]
-
+    common = set.intersection(*(set(point) for point in points.values()))
+    nodes = sorted(name[len(PREFIX):] for name in common if name.startswith(PREFIX) and not kit_internal(name))
     for path, prefix in TARGETS.items():
-        lines = [f"* starting guesses for the core as {prefix or 'the top level'}, "
-                 f"written by scripts/guesses.py from supply-ramp transients at tt, slow_cold and fast_hot;",
+        lines = [f"* starting guesses for the core as {prefix or 'the top level'}, generated by scripts/guesses.py "
+                 "(do not edit) from operating points at tt, slow_cold, fast_hot and fast_hot at 1.08 V, codes 0 to 7;",
                  "* regenerate after a change to a cell or to the core"]
-        for node, (constant, per_volt) in guesses.items():
-            lines.append(f".nodeset v({prefix}{node})={{{constant:.4f}{per_volt:+.4f}*vdd}}")
+        for node in nodes:
+            lines.append(f".nodeset v({prefix}{node})={{{guess(node, points)}}}")
         with open(os.path.join(ROOT, path), "w") as output:
             output.write("\n".join(lines) + "\n")
-    print(f"guesses: {len(guesses)} of {len(nodes)} core nodes, written to {', '.join(TARGETS)}")
+    print(f"guesses: {len(nodes)} core nodes at {len(runs)} operating points, written to {', '.join(TARGETS)}")
 
 
 if __name__ == "__main__":
