@@ -58,14 +58,18 @@ check-corner:
 	@case " $(PROCESSES) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER): ihp-sg13g2 has the process corners $(PROCESSES)" >&2; exit 2 ;; esac
 	@case "$(CODE)" in [0-7]) ;; *) echo "CODE=$(CODE): the code is 0 to 7" >&2; exit 2 ;; esac
 
-sim: check-corner netlist
-	scripts/run benches/ac.sp $(BUILD)/sim/$(CORNER)_$(VDD)_$(TEMP) $(CORNER) $(VDD) $(TEMP)
+# sim and mc simulate the drawn daca extracted, as signoff does, so that the starting guesses fit it
+$(BUILD)/extracted/daca.spice: $(BUILD)/layout/daca.gds
+	signoff extract signoff/denbi.toml daca
+
+sim: check-corner netlist $(BUILD)/extracted/daca.spice
+	EXTRACTED=daca scripts/run benches/ac.sp $(BUILD)/sim/$(CORNER)_$(VDD)_$(TEMP) $(CORNER) $(VDD) $(TEMP)
 	PYTHONPATH=. $(PYTHON) scripts/sim_report.py $(BUILD)/sim/$(CORNER)_$(VDD)_$(TEMP) $(CODE) $(BUILD)/sim/response_$(CORNER)_$(VDD)_$(TEMP)_code$(CODE).png
 
-mc: check-corner netlist
+mc: check-corner netlist $(BUILD)/extracted/daca.spice
 	@mkdir -p $(BUILD)/mc
 	printf '%s\n' $(SEEDS) | xargs -P $${JOBS:-4} -I{} sh -c \
-	  'scripts/run benches/ac.sp $(BUILD)/mc/$(CORNER)_$(VDD)_$(TEMP)/seed{} $(CORNER) $(VDD) $(TEMP) {}' || true
+	  'EXTRACTED=daca scripts/run benches/ac.sp $(BUILD)/mc/$(CORNER)_$(VDD)_$(TEMP)/seed{} $(CORNER) $(VDD) $(TEMP) {}' || true
 	PYTHONPATH=. $(PYTHON) scripts/mc_report.py $(BUILD)/mc/$(CORNER)_$(VDD)_$(TEMP) $(SEEDS)
 
 # the drawn daca; magic reads no terminal, so a script error ends the run with no gds

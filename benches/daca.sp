@@ -10,7 +10,7 @@ rref vdd iref 10meg
 xbias iref vcm vbn vbnc vbp vbpc vrz vdd 0 bias
 xcvh vdd vcm cap_cmim w=40u l=40u m=1
 xcvl vcm 0 cap_cmim w=40u l=40u m=1
-xcmfb n1p n1n vcm cmc int vbn vbnc vbp vbpc vdd 0 cmfb
+xcmfb n1p n1n vcm cmc int vbn vbnc vbp vbpc vdd 0 iz cmfb
 xrz int iz 0 rhigh w=0.5e-6 l=218e-6 m=1 b=0
 xci iz 0 cap_cmim w=74.3e-6 l=74.3e-6 m=1
 

@@ -34,7 +34,7 @@ def main(folder, code, picture):
     axis.set_ylim(-60, 6)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(loc="lower left")
-    axis.set_title(f"code {code}, f0 {f0 / 1e3:.1f} kHz, schematic")
+    axis.set_title(f"code {code}, f0 {f0 / 1e3:.1f} kHz, schematic cells, extracted DACA")
     figure.tight_layout()
     figure.savefig(picture, dpi=100)
     print(f"picture: {picture}")

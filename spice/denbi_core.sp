@@ -5,14 +5,15 @@ xbias iref vcm vbn vbnc vbp vbpc vrz vdd vss bias
 * so the divider alone would carry one loop's disturbance into all the others
 xcvh vdd vcm cap_cmim w=40u l=40u m=1
 xcvl vcm vss cap_cmim w=40u l=40u m=1
-xcmfb1 n1p n1n vcm cmc1 int1 vbn vbnc vbp vbpc vdd vss cmfb
-xcmfb2 n2p n2n vcm cmc2 int2 vbn vbnc vbp vbpc vdd vss cmfb
+xcmfb1 n1p n1n vcm cmc1 int1 vbn vbnc vbp vbpc vdd vss iz1 cmfb
+xcmfb2 n2p n2n vcm cmc2 int2 vbn vbnc vbp vbpc vdd vss iz2 cmfb
 
 * cmfb integrators, each sized for its own loop. the n1 loop crosses about 2.3 times lower than the
 * n2 loop at the same code, so it gets the smaller capacitor and its zero sits by the sense pole.
 * at code 7 the n2 node's common mode still lags by about 40 degrees at 20 khz through the return
 * paths of the filter, so the n2 zero is put near 15 khz, below its crossing.
-* both capacitors return to vss. on vbn their charging current moved the bias line of every sink
+* both capacitors return to vss. on vbn their charging current moved the bias line of every sink.
+* the linear path drives int, above rz; the start-up boost drives the capacitor node iz, below it
 xrz1 int1 iz1 vss rhigh w=0.5e-6 l=218e-6 m=1 b=0
 xci1 iz1 vss cap_cmim w=74.3e-6 l=74.3e-6 m=1
 xrz2 int2 iz2 vss rhigh w=0.5e-6 l=186e-6 m=1 b=0

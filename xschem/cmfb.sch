@@ -15,30 +15,31 @@ C {iopin.sym} -300 280 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vbpc}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=Rsp1 w=0.5e-6 l=1542.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {iopin.sym} -300 440 0 0 {name=p223 lab=vic}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=Rsp1 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=p12 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 30 0 1 {name=p13 sig_type=std_logic lab=sp1}
-T {5 M, four in series make 20 M and spread its capacitance} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 440 0 0 0 {name=Rsp2 w=0.5e-6 l=1542.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.25 M, four in series make 5 M (28 times R1) and spread its capacitance; a quarter of the resistance and of the capacitance of a 20 M string, so that mid follows the state nodes at start-up} -60 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 440 0 0 0 {name=Rsp2 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 -30 0 1 {name=p14 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 440 30 0 1 {name=p15 sig_type=std_logic lab=sp2}
-C {sg13g2_pr/rhigh.sym} 880 0 0 0 {name=Rsp3 w=0.5e-6 l=1542.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 880 0 0 0 {name=Rsp3 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 -30 0 1 {name=p16 sig_type=std_logic lab=sp2}
 C {lab_pin.sym} 880 30 0 1 {name=p17 sig_type=std_logic lab=sp3}
-C {sg13g2_pr/rhigh.sym} 1320 0 0 0 {name=Rsp4 w=0.5e-6 l=1542.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1320 0 0 0 {name=Rsp4 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 -30 0 1 {name=p18 sig_type=std_logic lab=sp3}
 C {lab_pin.sym} 1320 30 0 1 {name=p19 sig_type=std_logic lab=mid}
-C {sg13g2_pr/rhigh.sym} 1760 0 0 0 {name=Rsn1 w=0.5e-6 l=1542.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1760 0 0 0 {name=Rsn1 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 -30 0 1 {name=p20 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1760 30 0 1 {name=p21 sig_type=std_logic lab=sn1}
-T {5 M, four in series make 20 M and spread its capacitance} 1700 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2200 0 0 0 {name=Rsn2 w=0.5e-6 l=1542.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.25 M, four in series make 5 M (28 times R1) and spread its capacitance; a quarter of the resistance and of the capacitance of a 20 M string, so that mid follows the state nodes at start-up} 1700 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2200 0 0 0 {name=Rsn2 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -30 0 1 {name=p22 sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 2200 30 0 1 {name=p23 sig_type=std_logic lab=sn2}
-C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=Rsn3 w=0.5e-6 l=1542.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=Rsn3 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=p24 sig_type=std_logic lab=sn2}
 C {lab_pin.sym} 0 330 0 1 {name=p25 sig_type=std_logic lab=sn3}
-C {sg13g2_pr/rhigh.sym} 440 300 0 0 {name=Rsn4 w=0.5e-6 l=1542.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 300 0 0 {name=Rsn4 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 270 0 1 {name=p26 sig_type=std_logic lab=sn3}
 C {lab_pin.sym} 440 330 0 1 {name=p27 sig_type=std_logic lab=mid}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -186,9 +187,10 @@ C {lab_pin.sym} 1780 1500 0 1 {name=p133 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1500 0 0 {name=Muc l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 1470 0 1 {name=p186 sig_type=std_logic lab=uo}
 C {lab_pin.sym} 2620 1500 0 0 {name=p187 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2660 1530 0 1 {name=p188 sig_type=std_logic lab=vi}
+C {lab_pin.sym} 2660 1530 0 1 {name=p188 sig_type=std_logic lab=vic}
 C {lab_pin.sym} 2660 1500 0 1 {name=p189 sig_type=std_logic lab=vss}
-T {ceiling: the boost stops near vdd - 0.55 V, where the output stage is already saturated} 2580 1560 0 0 0.2 0.2 {}
+T {ceiling: the boost stops near vdd - 0.55 V on the integrator capacitor} 2580 1560 0 0 0.2 0.2 {}
+T {both boost outputs drive vic, the integrator capacitor below Rz: the boost moves only the integrator state, and leaves no step through Rz when it stops} 2580 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1500 0 0 {name=Mdb l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1470 0 1 {name=p134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 1500 0 0 {name=p135 sig_type=std_logic lab=bb}
@@ -211,7 +213,7 @@ C {lab_pin.sym} 860 1800 0 0 {name=p147 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 900 1830 0 1 {name=p148 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 1800 0 1 {name=p149 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1800 0 0 {name=Mdo l=16u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 1770 0 1 {name=p150 sig_type=std_logic lab=vi}
+C {lab_pin.sym} 1340 1770 0 1 {name=p150 sig_type=std_logic lab=vic}
 C {lab_pin.sym} 1300 1800 0 0 {name=p151 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1340 1830 0 1 {name=p152 sig_type=std_logic lab=do}
 C {lab_pin.sym} 1340 1800 0 1 {name=p153 sig_type=std_logic lab=vss}

@@ -40,7 +40,7 @@ crz vrz vss 1p
 xsupply vdd vss vcm vbn vbnc vbp vbpc vrz biasload
 ex x vss vdd vss 0.5
 vsup vdd vddcmfb dc 0
-xcmfb np nn vcm tout int vbn vbnc vbp vbpc vddcmfb vss cmfb
+xcmfb np nn vcm tout int vbn vbnc vbp vbpc vddcmfb vss iz cmfb
 xrz int iz vss rhigh w=0.5e-6 l={rzl} m=1 b=0
 xci iz vss cap_cmim w={ciw} l={ciw} m=1
 vprb tin tout dc 0 ac 0
@@ -55,7 +55,7 @@ xsinkn nn x tin vbnc vss removal1
 xsupply vdd vss vcm vbn vbnc vbp vbpc vrz biasload
 ex x vss vdd vss 0.5
 vsup vdd vddcmfb dc 0
-xcmfb np nn vcm tout int vbn vbnc vbp vbpc vddcmfb vss cmfb
+xcmfb np nn vcm tout int vbn vbnc vbp vbpc vddcmfb vss iz cmfb
 xrz int iz vss rhigh w=0.5e-6 l={rzl} m=1 b=0
 xci iz vss cap_cmim w={ciw} l={ciw} m=1
 vprb tin tout dc 0 ac 0

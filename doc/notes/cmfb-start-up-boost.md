@@ -56,3 +56,28 @@ With the stacked linear path (see the note on the CMFB offset) the threshold of 
 | a quarter (2u) | 52.1 us | every code solves directly | every analysis solves directly |
 
 The quarter is kept, because every row depends on a clean operating point and the Monte Carlo rows on one for every sample. It puts the rectifiers well off at balance. Start-up then reads 37.9 us at tt and 21.7 us at fast_hot, and 52.1 us at slow_cold against the specification's 50 us, so the startup row stays open at slow_cold. Solver options (gminsteps and srcsteps of 100, itl1 of 1000) with the eighth made the ac bench at tt worse, not better.
+
+## Boost into the integrator capacitor, and a faster sense string
+
+With exact starting guesses (note on the operating point) the threshold no longer needed to trade start-up against the solver, so the cause of the slow_cold start-up was looked for in the waveforms. Every run below is a hand run of the startup deck at slow_cold (ss, 1.08 V, -40 C, code 0, extracted DACA, no mismatch), made from the netlists of the clean-clone CI run of d3de663 with one change applied to a copy. Each printed settle_us through measure.settle. The runs also saved vi (int1, int2), the integrator capacitor nodes (iz1, iz2), the bias lines and the sense midpoints.
+
+What the waveforms showed:
+- **The sense midpoints lag by about 10 us at slow_cold.** At the end of the supply ramp mid1 and mid2 sat near 0.07 V while the state nodes were near 0.6 V, and mid2 reached 0.5 V only 8 us later.
+- **The Ci nodes charge slowly.** The boost's current reached the integrator through Rz (0.6 to 0.7 Mohm at slow_cold). About 1 uA of boost current therefore lifted vi by up to 0.6 V at once, and vi fell back by the same step whenever the boost stopped. The boost chattered about its threshold, and iz1 and iz2 climbed to their settled 0.36 V and 0.45 V over about 50 us.
+- **The bias lines settle by 30 us.** vbn overshoots by 26 mV and decays through the 104 kohm filter resistor Rf, with a time constant near 6 us.
+
+| change (slow_cold) | settle_us |
+|---|---|
+| none (the cell of d3de663) | 52.1 |
+| boost disabled (its tail gate on vss) | 82.1 |
+| Rf a half / a quarter of 200 um | 53.1 / 53.3 |
+| boost outputs on the Ci node, 20 Mohm strings | 83.2 |
+| the same with a quarter of the boost output (m=1) | 52.0 |
+| sense strings 10 Mohm / 5 Mohm | 50.0 / 50.5 |
+| 5 Mohm strings, boost outputs on the Ci node (m=4) | 30.9 |
+| the same, boost output m=2 / m=1 | 39.8 / 47.5 |
+| the same as 30.9, no ceiling device | 30.7 |
+
+A faster bias alone changes nothing, because the slow sense still holds the loop back. With the 20 Mohm strings, the boost on the Ci node winds up for the 10 us of sense lag and overshoots: N2 went 60 mV below vcm. With 5 Mohm strings, a quarter of the resistance and of its capacitance, the sense follows the state nodes at start-up. The boost then moves only the integrator's state, and leaves no step through Rz when it stops. Both changes together give 30.9 us at slow_cold, and 26.0 us at tt and 11.2 us at fast_hot (same kind of hand run). The ceiling device changes nothing here and stays, against windup.
+
+The cell now has 4 x 1.25 Mohm sense strings per side, 28 times R1, so the extra loss at the state nodes is small. It also has a port vic for the integrator capacitor node, which both boost outputs drive. The linear path still drives vi, above Rz. The threshold stays at a quarter of the boost tail, 14 to 22 mV over the corners. That is about three sigma of the boost pair's offset against the linear path's, estimated from the kit's Vth mismatch of the 4u/1u pair (2.8 mV) and the block Monte Carlo of the linear path (3.5 mV at slow_cold). The figures of the committed cell at every corner are in the README's results.
