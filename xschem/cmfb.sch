@@ -16,30 +16,30 @@ C {iopin.sym} -300 320 0 0 {name=p9 lab=vbpc}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=vss}
 C {iopin.sym} -300 440 0 0 {name=p223 lab=vic}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=Rsp1 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=Rsp1 w=0.5e-6 l=771.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=p12 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 30 0 1 {name=p13 sig_type=std_logic lab=sp1}
-T {1.25 M, four in series make 5 M (28 times R1) and spread its capacitance; a quarter of the resistance and of the capacitance of a 20 M string, so that mid follows the state nodes at start-up} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 440 0 0 0 {name=Rsp2 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {half the length of the earlier 20 M strings, so four in series make about 10 M and spread its capacitance: mid follows the state nodes at start-up, while the string still loads a state node little beside R1 (5 M moved the f0 ratio by 3.5%)} -60 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 440 0 0 0 {name=Rsp2 w=0.5e-6 l=771.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 -30 0 1 {name=p14 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 440 30 0 1 {name=p15 sig_type=std_logic lab=sp2}
-C {sg13g2_pr/rhigh.sym} 880 0 0 0 {name=Rsp3 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 880 0 0 0 {name=Rsp3 w=0.5e-6 l=771.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 -30 0 1 {name=p16 sig_type=std_logic lab=sp2}
 C {lab_pin.sym} 880 30 0 1 {name=p17 sig_type=std_logic lab=sp3}
-C {sg13g2_pr/rhigh.sym} 1320 0 0 0 {name=Rsp4 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1320 0 0 0 {name=Rsp4 w=0.5e-6 l=771.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 -30 0 1 {name=p18 sig_type=std_logic lab=sp3}
 C {lab_pin.sym} 1320 30 0 1 {name=p19 sig_type=std_logic lab=mid}
-C {sg13g2_pr/rhigh.sym} 1760 0 0 0 {name=Rsn1 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1760 0 0 0 {name=Rsn1 w=0.5e-6 l=771.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 -30 0 1 {name=p20 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1760 30 0 1 {name=p21 sig_type=std_logic lab=sn1}
-T {1.25 M, four in series make 5 M (28 times R1) and spread its capacitance; a quarter of the resistance and of the capacitance of a 20 M string, so that mid follows the state nodes at start-up} 1700 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2200 0 0 0 {name=Rsn2 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {half the length of the earlier 20 M strings, so four in series make about 10 M and spread its capacitance: mid follows the state nodes at start-up, while the string still loads a state node little beside R1 (5 M moved the f0 ratio by 3.5%)} 1700 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2200 0 0 0 {name=Rsn2 w=0.5e-6 l=771.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -30 0 1 {name=p22 sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 2200 30 0 1 {name=p23 sig_type=std_logic lab=sn2}
-C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=Rsn3 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=Rsn3 w=0.5e-6 l=771.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=p24 sig_type=std_logic lab=sn2}
 C {lab_pin.sym} 0 330 0 1 {name=p25 sig_type=std_logic lab=sn3}
-C {sg13g2_pr/rhigh.sym} 440 300 0 0 {name=Rsn4 w=0.5e-6 l=385.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 300 0 0 {name=Rsn4 w=0.5e-6 l=771.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 270 0 1 {name=p26 sig_type=std_logic lab=sn3}
 C {lab_pin.sym} 440 330 0 1 {name=p27 sig_type=std_logic lab=mid}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -18,7 +18,7 @@ The filter is the two-DACA signal-flow-graph biquad of L. Langhammer and J. Jera
 | input follower (CF1, both halves) | mocf (xschem) | regulating amplifier driving a PMOS gate line, cascoded class-A outputs at 1 uA, input branch with a matched bleed for the source's 1 pF |
 | inner followers (CF2 and CF3, four) | mocf_inner (xschem) | the same structure sized for the small capacitance of X2 and X3 |
 | DACA (two, both halves each) | daca (xschem, drawn in layout/daca.tcl) | active input, fixed unit and 1, 2, 4 units of 1.5 uA steered by the code, removal sinks on vcmc |
-| common-mode feedback (two) | cmfb (xschem) | 5 Mohm rhigh sense strings, degenerated linear path into the integrator, a normally-off start-up boost into its capacitor, output on vcmc |
+| common-mode feedback (two) | cmfb (xschem) | 10 Mohm rhigh sense strings, degenerated linear path into the integrator, a normally-off start-up boost into its capacitor, output on vcmc |
 | bias | bias (xschem) | unit lines, wide-swing cascode gates, vcm, and the vrz servo of the phase-lead devices |
 | filter | denbi (spice/denbi.sp) | the six followers, two DACAs, 5 pF cap_cmim state capacitors over phase-lead networks, R1 = 2 x 90 kohm and R2 = 4 x 90 kohm rhigh per half |
 | code register | denbi_ctrl (rtl/denbi_ctrl.sv) | 3-bit register with a load strobe, reset to code 0 |

@@ -4,6 +4,6 @@ Figures here are from simulations of the schematic, in the runs named beside the
 
 DENBI architecture (Blocks, cmfb) put the pole of the distributed sense resistance near 120 kHz. The rhigh model gives 20 to 46 kHz over the corners (block bench cmfb_loop), so a loop crossing at 20 kHz would have lost about 45 degrees. The integrator's zero is made with an rhigh resistor too, so it tracks the sense pole over corners, and the loops cross at 1.5 to 26 kHz with at least 61 degrees of margin.
 
-## 5 Mohm strings
+## 10 Mohm strings
 
-The strings are now 4 x 1.25 Mohm per side, a quarter of the resistance and of the rhigh area of the 20 Mohm strings, so that at start-up the mid node follows the state nodes (note on the start-up boost, where the 20 Mohm strings lagged by about 10 us at slow_cold). Each string is still 28 times R1. The loop margins with these strings are the stb rows in the README's results.
+The strings are now 4 x 771.25 um of rhigh per side, about 10 Mohm, half the resistance and half the rhigh area of the 20 Mohm strings, so that at start-up the mid node follows the state nodes (note on the start-up boost, where the 20 Mohm strings lagged by about 10 us at slow_cold). 5 Mohm strings were tried first and loaded the state nodes at code 0 enough to move the f0 ratio to 0.951 (same note). The loop margins with the 10 Mohm strings are the stb rows in the README's results.

@@ -78,6 +78,26 @@ What the waveforms showed:
 | the same, boost output m=2 / m=1 | 39.8 / 47.5 |
 | the same as 30.9, no ceiling device | 30.7 |
 
-A faster bias alone changes nothing, because the slow sense still holds the loop back. With the 20 Mohm strings, the boost on the Ci node winds up for the 10 us of sense lag and overshoots: N2 went 60 mV below vcm. With 5 Mohm strings, a quarter of the resistance and of its capacitance, the sense follows the state nodes at start-up. The boost then moves only the integrator's state, and leaves no step through Rz when it stops. Both changes together give 30.9 us at slow_cold, and 26.0 us at tt and 11.2 us at fast_hot (same kind of hand run). The ceiling device changes nothing here and stays, against windup.
+A faster bias alone changes nothing, because the slow sense still holds the loop back. With the 20 Mohm strings, the boost on the Ci node winds up for the 10 us of sense lag and overshoots: N2 went 60 mV below vcm. With 5 Mohm strings, a quarter of the resistance and of its capacitance, the sense follows the state nodes at start-up. The boost then moves only the integrator's state, and leaves no step through Rz when it stops. Both changes together gave 30.9 us at slow_cold, and 26.0 us at tt and 11.2 us at fast_hot (same kind of hand run). The ceiling device changes nothing here and stays, against windup.
 
-The cell now has 4 x 1.25 Mohm sense strings per side, 28 times R1, so the extra loss at the state nodes is small. It also has a port vic for the integrator capacitor node, which both boost outputs drive. The linear path still drives vi, above Rz. The threshold stays at a quarter of the boost tail, 14 to 22 mV over the corners. That is about three sigma of the boost pair's offset against the linear path's, estimated from the kit's Vth mismatch of the 4u/1u pair (2.8 mV) and the block Monte Carlo of the linear path (3.5 mV at slow_cold). The figures of the committed cell at every corner are in the README's results.
+### The 5 Mohm strings loaded the state nodes
+
+The 5 Mohm cell was committed (42aa78f), and then a signoff sim of the ac bench (samples 0) read an f0 ratio of 0.951 to 0.957 against 0.986 to 0.990 before. The passband read 1.05 dB at fast_hot and 1.21 dB at fast_hot with 1.08 V, both past the 1 dB row. The cause: at code 0 a state node is not a pure integrator. At 113 kHz its capacitor admits about 3.6 uS, R1 takes 5.6 uS, and a 5 Mohm string adds 0.2 uS, which moves f0 at code 0 by about 4% while code 7 barely moves. The strings must stay long beside R1.
+
+Hand runs of the ac bench (netlists of that signoff sim, strings changed in a copy) with 10 Mohm strings, half the length of the 20 Mohm ones:
+
+| corner | f0 ratio | Q | passband | lp_stopband |
+|---|---|---|---|---|
+| tt | 0.981 | 0.700 to 0.729 | 0.57 dB | -35.6 dB |
+| fast_hot | 0.977 | 0.711 to 0.765 | 0.72 dB | -30.6 dB |
+
+Start-up with the 10 Mohm strings and the boost on the Ci node (hand runs of the startup deck as above):
+
+| boost output | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| m=4 | 25.5 us | 19.5 us | 13.4 us |
+| m=2 | | 38.3 us | |
+
+## The cell as built
+
+The cell now has sense strings of four rhigh segments of 771.25 um per side, about 10 Mohm. It also has a port vic for the integrator capacitor node, which both boost outputs (m=4) drive. The linear path still drives vi, above Rz. The threshold stays at a quarter of the boost tail, 14 to 22 mV over the corners. That is about three sigma of the boost pair's offset against the linear path's, estimated from the kit's Vth mismatch of the 4u/1u pair (2.8 mV) and the block Monte Carlo of the linear path (3.5 mV at slow_cold). The figures of the committed cell at every corner are in the README's results.
