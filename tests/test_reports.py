@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from mc_report import worst_of  # noqa: E402
 from noise_report import shares  # noqa: E402
-from guesses import core_node, last_point  # noqa: E402
+from guesses import kit_internal, last_point, select, single_point  # noqa: E402
 from measure.reader import MeasureError  # noqa: E402
 
 
@@ -108,6 +108,22 @@ Values:
 """
 
 
+# an operating point as ngspice writes it with 'write' after 'op': one point, a voltage and a current
+OP_RAW = """Title: op
+Plotname: Operating Point
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\tv(xdut.xcore.n1p)\tvoltage
+\t1\tv(xdut.xcore.xdaca1.a_1_2#)\tvoltage
+\t2\ti(vdd)\tcurrent
+Values:
+ 0\t5.4e-01
+\t3.0e-01
+\t-1.0e-04
+"""
+
+
 class RampPoint(unittest.TestCase):
     def write(self, text):
         handle, path = tempfile.mkstemp(suffix=".raw")
@@ -123,12 +139,25 @@ class RampPoint(unittest.TestCase):
         with self.assertRaises(SystemExit):
             last_point(self.write(RAW.rsplit("\n", 2)[0] + "\n"))
 
-    def test_core_nodes(self):
-        self.assertEqual(core_node("xdut.xcore.xcf1p.g"), "xcf1p.g")
-        self.assertIsNone(core_node("xdut.xcore.xcf1p.xmp1.nsg13_lv_pmos.di"))
-        self.assertIsNone(core_node("xdut.xcore.xr1p1.nr1.i1"))
-        self.assertIsNone(core_node("inp"))
+    def test_kit_internal_nodes(self):
+        self.assertFalse(kit_internal("xdut.xcore.xcf1p.g"))
+        self.assertTrue(kit_internal("xdut.xcore.xcf1p.xmp1.nsg13_lv_pmos.di"))
+        self.assertTrue(kit_internal("xdut.xcore.xr1p1.nr1.i1"))
+        self.assertFalse(kit_internal("inp"))
 
+    def test_operating_point_voltages_only(self):
+        raw = OP_RAW
+        self.assertEqual(single_point(self.write(raw)), {"xdut.xcore.n1p": 0.54})
+
+    def test_operating_point_cut_off_fails(self):
+        with self.assertRaises(SystemExit):
+            single_point(self.write(OP_RAW.rsplit("\n", 2)[0] + "\n"))
+
+    def test_code_select(self):
+        self.assertEqual(select([0.5] * 8), "0.5000")
+        text = select([0.1 * code for code in range(8)])
+        self.assertTrue(text.startswith("(code<0.5?0.0000:(code<1.5?0.1000:"))
+        self.assertTrue(text.endswith(":0.7000)))))))"))
 
 if __name__ == "__main__":
     unittest.main()
