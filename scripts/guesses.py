@@ -42,8 +42,8 @@ TARGETS = {
 }
 
 
-def last_point(path):
-    """{node: voltage} at the last point of an ascii raw file."""
+def read_raw(path):
+    """(names with their kinds, points) of an ascii raw file, each point a list of values."""
     with open(path) as raw:
         lines = raw.read().split("\n")
     start = lines.index("Variables:")
@@ -65,8 +65,19 @@ def last_point(path):
             points[-1].append(float(words[-1]))
     if not points or len(points[-1]) != len(names):
         sys.exit(f"guesses: {path} ends with an incomplete point")
-    return {name[2:-1]: value for (name, kind), value in zip(names, points[-1])
-            if kind == "voltage" and name.startswith("v(")}
+    return names, points
+
+
+def voltages(names, point):
+    """{node: voltage} of one point, without the ngspice names that carry a '#'."""
+    return {name[2:-1]: value for (name, kind), value in zip(names, point)
+            if kind == "voltage" and name.startswith("v(") and "#" not in name}
+
+
+def last_point(path):
+    """{node: voltage} at the last point of an ascii raw file."""
+    names, points = read_raw(path)
+    return voltages(names, points[-1])
 
 
 def run(deck_text, folder):
@@ -112,26 +123,11 @@ def operating_point(corner, code, start, folder):
 
 
 def single_point(path):
-    """{node: voltage} of an ascii raw file of one point."""
-    with open(path) as raw:
-        lines = raw.read().split("\n")
-    start = lines.index("Variables:")
-    names = []
-    row = start + 1
-    while not lines[row].startswith("Values:"):
-        words = lines[row].split()
-        if words:
-            names.append((words[1], words[2]))
-        row += 1
-    values = []
-    for line in lines[row + 1:]:
-        words = line.split()
-        if words:
-            values.append(float(words[-1]))
-    if len(values) != len(names):
-        sys.exit(f"guesses: {path} has {len(values)} values for {len(names)} names")
-    return {name[2:-1]: value for (name, kind), value in zip(names, values)
-            if kind == "voltage" and name.startswith("v(") and "#" not in name}
+    """{node: voltage} of an ascii raw file of one point, as 'write' leaves it after 'op'."""
+    names, points = read_raw(path)
+    if len(points) != 1:
+        sys.exit(f"guesses: {path} holds {len(points)} points, not one")
+    return voltages(names, points[0])
 
 
 def kit_internal(name):
