@@ -10,3 +10,5 @@ vcode2 c2 0 pwl(0 {bit2} 1 {bit2})
 xbuf0 b0 c0 vdd 0 sg13g2_buf_1
 xbuf1 b1 c1 vdd 0 sg13g2_buf_1
 xbuf2 b2 c2 vdd 0 sg13g2_buf_1
+* the code lines start the solver at their values; the switches inside the dacas follow them
+.nodeset v(c0)={bit0} v(c1)={bit1} v(c2)={bit2} v(b0)={bit0} v(b1)={bit1} v(b2)={bit2}
