@@ -50,7 +50,7 @@ The architecture (the document DENBI architecture) was reviewed before any desig
    * - 8
      - The CMFB plant changes twelvefold with code, and 10 Mohm sense resistors left no margin at code 0.
      - medium
-     - 20 Mohm sense resistors and an integrator whose zero is made of rhigh, like the sense pole (20 to 46 kHz, lower than the 120 kHz that DENBI architecture (Blocks) assumed). Margins are checked at codes 0 and 7.
+     - The sense strings were 20 Mohm and are now about 10 Mohm (4 x 771.25 um of rhigh per side), so that they follow the state nodes at start-up; 5 Mohm moved the f0 ratio to 0.951 by loading the state nodes at code 0 (note on the start-up boost). The integrator's zero is made of rhigh, like the sense pole. Margins are checked at codes 0 and 7: cmfb_pm reads 87.5, 91.5 and 80.2 degrees at tt, slow_cold and fast_hot (clean-clone CI run of d2ff1d6).
      - stb (cmfb_pm); block bench cmfb_loop; function
    * - 9
      - LP counted as current out of the pin starts at 180 degrees, so f0 at -90 degrees was never reached.
@@ -100,7 +100,7 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
    * - 12
      - Mismatch samples at slow_cold find no operating point, so the Monte Carlo rows are not judged.
      - high
-     - Held in part. Every bias branch of the cmfb and bias cells carries 0.2 uA or more (note on the CMFB branch currents), and every core node outside the drawn DACA gets a .nodeset from supply-ramp transients at the three corners (scripts/guesses.py), which leaves the answer unchanged. A supply ramp of a failing sample showed the cause: the cmfb's linear path had an input-referred offset past its boost threshold, so a rectifier sat at its conduction edge. The linear path was stacked and less degenerated (offset sigma 21.8 mV to 3.5 mV at slow_cold, note on the CMFB offset) and the threshold raised to a quarter of the boost tail. The nominal corners now solve directly, but samples at slow_cold still fall back to a transient, so the three rows stay open with their counts in the pending list.
+     - Every bias branch of the cmfb and bias cells carries 0.2 uA or more (note on the CMFB branch currents). The linear path was stacked and less degenerated (offset sigma 21.8 mV to 3.5 mV at slow_cold, note on the CMFB offset) and the boost threshold raised to a quarter of its tail, since a supply ramp of a failing sample showed a rectifier at its conduction edge. The remaining failures were the solver's: direct Newton never converged from guesses fitted across corners, and gmin stepping then failed at random. scripts/guesses.py now solves an operating point after a supply ramp at every code at tt, slow_cold, fast_hot and fast_hot at 1.08 V, with the DACA extracted. Every core node gets a .nodeset picked by process, code and supply, except the 30 DACA switch gates, which follow the code lines that benches/codes.sp sets (note on the operating point). In the clean-clone CI run of d2ff1d6 all 30 samples at slow_cold solve with no transient fallback: f0 ratio 0.971 to 0.989, Q 0.679 to 0.736.
      - f0_ratio_mc, q_min_mc and q_max_mc on 30 samples at slow_cold; make mc at tt; measure.oplog after every bench, which fails a run whose operating point fell back to a transient
    * - 13
      - The phase-lead remainder A Rz/R lifts HP at 4 f0 by 2.78 dB at fast_hot, takes CF1's loop to 25 degrees at code 7 and leaves LP at 10 f0 near -27 dB.
@@ -110,7 +110,7 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
    * - 14
      - Start-up takes 74.5, 94.0 and 48.0 us against 50 us.
      - high
-     - The cmfb integrator has a microamp linear path (a degenerated pair on 0.5 uA tails) and a normally-off boost pair whose rectifiers conduct only above a threshold of a quarter of the boost tail, with a ceiling device that stops the integrator winding up at slow_cold (note on the start-up boost). Start-up reads 37.9 us at tt, 52.1 us at slow_cold and 21.7 us at fast_hot (signoff sim of the startup bench, samples 0). A threshold of an eighth gave 40.7 us at slow_cold but cost the operating point at tt, so the row stays open at slow_cold.
+     - The cmfb integrator has a microamp linear path (a degenerated pair on 0.5 uA tails) and a normally-off boost pair whose rectifiers conduct only above a threshold of a quarter of the boost tail, with a ceiling device against windup. The boost now drives the integrator capacitor itself (port vic, below Rz), so it leaves no step through Rz when it stops, and the sense strings are about 10 Mohm, so the sense no longer lags the state nodes by 10 us at slow_cold (note on the start-up boost, with the hand runs that separated the causes). Start-up reads 25.5, 19.5 and 13.4 us at tt, slow_cold and fast_hot (clean-clone CI run of d2ff1d6).
      - startup at every corner; cmfb_pm
    * - 15
      - DACA1's own loop has 37.5 to 43 degrees while DACA2 has 55 to 61 degrees.
@@ -150,7 +150,7 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
    * - 22
      - The cmfb plant is A g_u Z_cm, so one cell sized at one code misplaces the other loop, and the linear time constants leave start-up beyond its row.
      - high
-     - Each cmfb instance has its own integrator resistor and capacitor beside it in the core (N1 loop 218 um of rhigh and 74.3 um square of cap_cmim, N2 loop 186 um and 113 um square), with the N2 zero lowered for the common-mode lag of N2 at code 7 (note on the N2 loop margin). cmfb_pm reads 63.8 degrees at tt (signoff sim of the stb bench, samples 0), and the lowest loop at every corner is listed in the README's results.
+     - Each cmfb instance has its own integrator resistor and capacitor beside it in the core (N1 loop 218 um of rhigh and 74.3 um square of cap_cmim, N2 loop 186 um and 113 um square), with the N2 zero lowered for the common-mode lag of N2 at code 7 (note on the N2 loop margin). With the 10 Mohm strings the lowest cmfb margin is 80.2 degrees, at fast_hot (clean-clone CI run of d2ff1d6). At code 7 the N2 loop crosses at 35 to 55 kHz with about 100 degrees, and its phase passes -180 degrees at 280 to 400 kHz, where the gain is 15.6 to 18.0 dB below unity (same run, read from its stb data).
      - cmfb_pm at codes 0 and 7 at every corner; startup at every corner
    * - 23
      - R1, R2 and 5 pF alone predict f0 7% to 18% above the transistors.

@@ -25,43 +25,46 @@ The filter is the two-DACA signal-flow-graph biquad of L. Langhammer and J. Jera
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit d3de663 (signoff run on signoff/denbi.toml and signoff/daca.toml), read from its run folders. Every row is simulated with the DACA extracted from its layout (capacitance only) in both positions and the other cells as schematics, so "extracted" below means the extracted DACA in a schematic filter. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs). That run had not finished when these figures were taken, and rows that it had not reached are marked so. A row is pending when it is unmet, has no figure or is not built, and signoff/pending gives each reason.
+The figures below come from the clean-clone run of `.ci/run` on commit d2ff1d6 (signoff run on signoff/denbi.toml and signoff/daca.toml), read from its report and run folders. Every row is simulated with the DACA extracted from its layout (capacitance only) in both positions and the other cells as schematics, so "extracted" below means the extracted DACA in a schematic filter. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs). Every analysis of that run found its operating point without a transient fallback. A row is pending when it is unmet, has no figure or is not built, and signoff/pending gives each reason.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| f0_ratio | 0.95 to 1.05 | 0.990 | 0.988 | 0.986 | met, extracted |
-| q_min | 0.62 or more | 0.694 | 0.688 | 0.704 | met, extracted |
-| q_max | 0.80 or less | 0.731 | 0.722 | 0.768 | met, extracted |
-| passband | 1.0 dB or less | 0.51 dB | 0.46 dB | 0.66 dB | met, extracted |
-| lp_stopband (own row) | -30 dB or less | -35.6 dB | -38.4 dB | -30.7 dB | met, extracted |
-| HP peak above f0, BP at f0/100 (printed) | none | 0.65 dB, -27.3 dB | 0.83 dB, -27.7 dB | 1.06 dB, -25.3 dB | printed |
-| q_max_fast_low_supply (own row, fast_hot at 1.08 V) | 0.80 or less | | | 0.786 | met, extracted |
-| f0_ratio_mc (30 samples) | 0.95 to 1.05 | | 0.981 to 1.005 in 7 samples; 23 give no operating point | | pending |
-| q_min_mc, q_max_mc (30 samples) | 0.62 to 0.80 | | 0.678 to 0.733 in 7 samples | | pending |
-| thd | -40 dB or less | -65.2 dB | no operating point | no operating point | pending |
-| thd_headroom (own row) | -40 dB or less | | -49.9 dB | | met, extracted |
-| offset_gain1 (3 sigma, 30 samples) | 0.3 uA or less | 0.244 uA | | | met, extracted |
-| offset_gain8 (3 sigma, 30 samples) | 0.3 uA or less | 0.20 uA (26 of 30 samples read) | | | met, extracted |
+| f0_ratio | 0.95 to 1.05 | 0.981 | 0.979 | 0.977 | met, extracted |
+| q_min | 0.62 or more | 0.700 | 0.693 | 0.711 | met, extracted |
+| q_max | 0.80 or less | 0.729 | 0.720 | 0.765 | met, extracted |
+| passband | 1.0 dB or less | 0.57 dB | 0.52 dB | 0.72 dB | met, extracted |
+| lp_stopband (own row) | -30 dB or less | -35.6 dB | -38.3 dB | -30.6 dB | met, extracted |
+| HP peak above f0, BP at f0/100 (printed) | none | 0.65 dB, -24.4 dB | 0.83 dB, -24.8 dB | 1.06 dB, -22.9 dB | printed |
+| q_max_fast_low_supply (own row, fast_hot at 1.08 V) | 0.80 or less | | | 0.783 | met, extracted |
+| passband_fast_low_supply (own row, fast_hot at 1.08 V) | 1.0 dB or less | | | 0.87 dB | met, extracted |
+| f0_ratio_mc (30 samples) | 0.95 to 1.05 | | 0.971 to 0.989, all 30 samples | | met, extracted |
+| q_min_mc, q_max_mc (30 samples) | 0.62 to 0.80 | | 0.679 to 0.736, all 30 samples | | met, extracted |
+| thd | -40 dB or less | -65.3 dB | -59.9 dB | -63.2 dB | met, extracted |
+| thd_headroom (own row) | -40 dB or less | | -50.3 dB | | met, extracted |
+| offset_gain1 (3 sigma, 30 samples) | 0.3 uA or less | 0.261 uA | | | met, extracted |
+| offset_gain8 (3 sigma, 30 samples) | 0.3 uA or less | 0.228 uA | | | met, extracted |
 | power | 1.5 mW or less | 1.109 mW | | | met, extracted |
-| function_tt | 1.0 dB or less | 0.41 dB | | | met, extracted |
-| cmfb_pm | 45 deg or more | 63.8 deg | 67.9 deg | no operating point | pending at fast_hot |
-| rgc_pm | 45 deg or more | 56.2 deg | 54.5 deg | no operating point | pending at fast_hot |
-| startup | 50 us or less | 37.9 us | 52.1 us | 21.7 us | pending at slow_cold |
-| daca_gain_ratio_drawn (own row) | 0.95 to 1.05 | 0.991 | 0.996 | 0.969 | met, extracted |
+| function_tt | 1.0 dB or less | 0.58 dB | | | met, extracted |
+| cmfb_pm | 45 deg or more | 87.5 deg | 91.5 deg | 80.2 deg | met, extracted |
+| rgc_pm | 45 deg or more | 56.2 deg | 54.5 deg | 55.8 deg | met, extracted |
+| startup | 50 us or less | 25.5 us | 19.5 us | 13.4 us | met, extracted |
+| daca_gain_ratio_drawn (own row) | 0.95 to 1.05 | 0.991 | 0.996 | 0.967 | met, extracted |
 | daca_gain_ratio (DACA configuration) | 0.95 to 1.05 | met on the schematic | | | pending (tool) |
 | model_f0 | 3% or less | | | | pending, not built |
 | logic_bench | 0 failures | | | | pending, not built |
 | flow_slack, flow_violations | 0 ns or more, 0 | | | | pending, not built |
-| f0_abs (stretch) | 112.5 to 137.5 kHz | 109.0 kHz | | | missed |
-| snr (stretch, estimate from .noise) | 55 dB or more | 47.0 dB | | | missed |
+| f0_abs (stretch) | 112.5 to 137.5 kHz | 110.6 kHz | | | missed |
+| snr (stretch, estimate from .noise) | 55 dB or more | 47.0 dB | 47.6 dB | 46.9 dB | missed |
 
-The drawn DACA passes DRC, LVS and extraction (`make drc`, `make lvs`, `make pex`), and its planted layout fault fails LVS as it must (SIGNOFF OPEN on signoff/daca.toml in the same run, open only for daca_gain_ratio on the layout). The stb figures of the latest `signoff sim` runs are in signoff/pending.
+BP at f0/100 rose from about -27 dB to -24 dB with the 10 Mohm sense strings, which load the state nodes more than the 20 Mohm ones did (note on the CMFB sense pole); it is printed, not a row. `make mc` at tt (30 seeds, the extracted DACA, outside CI) is given in the note on the operating point.
+
+The drawn DACA passes DRC, LVS and extraction (`make drc`, `make lvs`, `make pex`), and its planted layout fault fails LVS as it must (SIGNOFF OPEN on signoff/daca.toml in the same run, open only for daca_gain_ratio on the layout).
 
 ![DACA layout](doc/daca_layout.png)
 
 ![LP, BP and HP at code 7](doc/response_tt_code7.png)
 
-The picture shows the three responses at code 7 at tt, from `make sim CODE=7` on the first circuit's schematic, and has not been redrawn for the present circuit. Its flat floors far from f0 (BP below 10 kHz, LP near -27 dB and the HP rise above 5 MHz) are the losses of the integrators at DC and the loop gain that the phase-lead networks leave at high frequency. In the present circuit LP at 10 f0 reads -35.6 dB at tt.
+The picture shows the three responses at code 7 at tt, from `make sim CODE=7` on commit d2ff1d6 (schematic cells with the extracted DACA; f0 868.5 kHz, Q 0.729). Its flat floors far from f0 (BP below 10 kHz and the HP rise above 5 MHz) are the losses of the integrators at DC and the loop gain that the phase-lead networks leave at high frequency.
 
 ## Sign-off
 

@@ -100,4 +100,4 @@ Start-up with the 10 Mohm strings and the boost on the Ci node (hand runs of the
 
 ## The cell as built
 
-The cell now has sense strings of four rhigh segments of 771.25 um per side, about 10 Mohm. It also has a port vic for the integrator capacitor node, which both boost outputs (m=4) drive. The linear path still drives vi, above Rz. The threshold stays at a quarter of the boost tail, 14 to 22 mV over the corners. That is about three sigma of the boost pair's offset against the linear path's, estimated from the kit's Vth mismatch of the 4u/1u pair (2.8 mV) and the block Monte Carlo of the linear path (3.5 mV at slow_cold). The figures of the committed cell at every corner are in the README's results.
+The cell now has sense strings of four rhigh segments of 771.25 um per side, about 10 Mohm. It also has a port vic for the integrator capacitor node, which both boost outputs (m=4) drive. The linear path still drives vi, above Rz. The threshold stays at a quarter of the boost tail, 14 to 22 mV over the corners. That is about three sigma of the boost pair's offset against the linear path's, estimated from the kit's Vth mismatch of the 4u/1u pair (2.8 mV) and the block Monte Carlo of the linear path (3.5 mV at slow_cold). In the clean-clone CI run of d2ff1d6 the startup row reads 25.5, 19.5 and 13.4 us at tt, slow_cold and fast_hot, against 50 us, and cmfb_pm reads 87.5, 91.5 and 80.2 degrees.

@@ -29,3 +29,14 @@ Under the quarter threshold of the boost, the clean-clone CI run of d3de663 stil
 scripts/guesses.py now ramps the supply at every code at tt, slow_cold, fast_hot and fast_hot at 1.08 V, with the DACA extracted as signoff simulates it (signoff extract). It solves an operating point from each ramp's end and writes one .nodeset per node. Each expression picks the value by the process, the code and, with the fast_hot slope, by vdd. The process is read from the kit's NMOS oxide factor (sg13g2_lv_nmos_toxo), which the corner libraries set to 1.04, 1.00 and 0.96 at ss, tt and ff, since ngspice's .nodeset cannot read the temperature. All 32 points solved directly from their ramps. Solving a code from its neighbour's point needed stepping and at times fell back to a transient, because the code lines differ, so every code is ramped. A deck that simulates the DACA from its schematic warns of the extracted inner nodes' guesses and ignores them. The guesses only start the solver, and each sample still solves its own circuit.
 
 With these guesses a signoff sim of the ac bench at slow_cold with 30 samples solved every sample and code with no gmin stepping and no transient (f0 ratio 0.979 to 1.005, Q 0.673 to 0.737). thd at slow_cold and fast_hot and stb at slow_cold and fast_hot also solved directly (signoff sim, samples 0), and so did offset at tt with 30 samples, reading 0.265 and 0.229 uA. These runs used the cell of d3de663. The guesses are regenerated for every change of a cell, and the README's results come from the CI run of the present cells.
+
+### The code lines, and a planted wiring slip
+
+The first clean-clone CI run with these guesses (of 73c1040) failed its planted fault, DACA1's code bits 1 and 2 swapped. At slow_cold code 4 the slipped circuit found no operating point, because the guesses started DACA1's switch gates at the healthy circuit's states, so f0_ratio had no figure there instead of failing. Hand runs of the operating point from that run's decks showed:
+- With no guesses on the 30 nodes that the code drives (the switch gates, which move by more than 0.3 V between codes), both circuits solved, but only through gmin stepping.
+- The same happened with those nodes guessed at vdd/2.
+- With those nodes left out and the code lines themselves set (.nodeset on c0 to c2 and b0 to b2 in benches/codes.sp), the healthy and the slipped circuit both solved directly, in about 3 s, at codes 0, 3, 4 and 5.
+
+The solver had been starting the code lines at 0 V. scripts/guesses.py now leaves out the nodes that the code drives. In the clean-clone CI run of d2ff1d6 every analysis solved without a transient fallback, the Monte Carlo rows read all 30 samples, and the planted fault fails f0_ratio. That run took 7.4 minutes on 8 cores, 46.6 core-minutes.
+
+`make mc CORNER=tt` (30 seeds, the extracted DACA, run by hand on d2ff1d6 with JOBS=4) solved every seed at every code with no gmin stepping and no transient fallback. It read f0 ratio 0.9753 to 0.9895, q_min 0.6867 at the lowest and q_max 0.7409 at the highest.
