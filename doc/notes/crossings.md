@@ -1,6 +1,6 @@
 # Crossings of process, supply, temperature and passives
 
-Figures here are from simulations of the schematic unless a table or column says extracted, at commit b6b2aff5a4ac86d5cb03d462a2df1088cf36d1d7, with seed 1 and no mismatch.
+Figures here are from simulations of the schematic unless a table or column says extracted, at commit b6b2aff5a4ac86d5cb03d462a2df1088cf36d1d7, with seed 1 and no mismatch. They have not been rerun since the CMFB's sense strings and boost output changed (d2ff1d6); the signoff corners of that cell are in the README's results.
 
 The signoff corners tie the passives to the transistors (slow_cold with wcs resistors and capacitors, fast_hot with bcs) and the supply to the temperature. The supply and temperature ranges of the specification also allow four crossings, and each block's shortest bench and the whole-filter ac bench were run once at each of them.
 
