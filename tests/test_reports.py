@@ -146,8 +146,7 @@ class RampPoint(unittest.TestCase):
         self.assertFalse(kit_internal("inp"))
 
     def test_operating_point_voltages_only(self):
-        raw = OP_RAW
-        self.assertEqual(single_point(self.write(raw)), {"xdut.xcore.n1p": 0.54})
+        self.assertEqual(single_point(self.write(OP_RAW)), {"xdut.xcore.n1p": 0.54})
 
     def test_operating_point_cut_off_fails(self):
         with self.assertRaises(SystemExit):
@@ -158,6 +157,7 @@ class RampPoint(unittest.TestCase):
         text = select([0.1 * code for code in range(8)])
         self.assertTrue(text.startswith("(code<0.5?0.0000:(code<1.5?0.1000:"))
         self.assertTrue(text.endswith(":0.7000)))))))"))
+
 
 if __name__ == "__main__":
     unittest.main()
