@@ -25,7 +25,7 @@ The filter is the two-DACA signal-flow-graph biquad of L. Langhammer and J. Jera
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit d2ff1d6 (signoff run on signoff/denbi.toml and signoff/daca.toml), read from its report and run folders. Every row is simulated with the DACA extracted from its layout (capacitance only) in both positions and the other cells as schematics, so "extracted" below means the extracted DACA in a schematic filter. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs). Every analysis of that run found its operating point without a transient fallback. A row is pending when it is unmet, has no figure or is not built, and signoff/pending gives each reason.
+The figures below come from the clean-clone run of `.ci/run` on commit d2ff1d6 (signoff run on signoff/denbi.toml and signoff/daca.toml), read from its report and run folders. Every row is simulated with the DACA extracted from its layout (capacitance only) in both positions and the other cells as schematics, so "extracted" below means the extracted DACA in a schematic filter. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs). Every analysis of that run found its operating point without a transient fallback. A later clean-clone run of 73b3ff1, which changed only documents and the structure of scripts/guesses.py, gave the same figures. A row is pending when it is unmet, has no figure or is not built, and signoff/pending gives each reason.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
