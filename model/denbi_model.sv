@@ -21,10 +21,8 @@ module denbi_model #(
   real lp_state = 0.0;
   real hp_last = 0.0;
 
-  always @* begin
-    f0_hz = f0_of(b);
-    q = q_of(b);
-  end
+  assign f0_hz = f0_of(b);
+  assign q = q_of(b);
 
   // states of the signal-flow graph, trapezoidal step:
   // d bp/dt = (w0/q) hp, d lp/dt = q w0 bp, hp = in - bp - lp
@@ -42,10 +40,8 @@ module denbi_model #(
     lp_state <= lp_next;
   end
 
-  always @* begin
-    lp_a = gain_of(b) * lp_state + offset_of(b);
-    bp_a = gain_of(b) * bp_state;
-    hp_a = gain_of(b) * hp_last;
-  end
+  assign lp_a = gain_of(b) * lp_state + offset_of(b);
+  assign bp_a = gain_of(b) * bp_state;
+  assign hp_a = gain_of(b) * hp_last;
 
 endmodule
