@@ -11,6 +11,16 @@ iinn half inn dc 0 ac 0.5u 180
 .control
 set wr_vecnames
 set wr_singlescale
+
+* state-node levels at code 0, for the swing and headroom figures
+op
+let dc_vcm = v(xdut.xcore.vcm)
+let dc_n1p = v(xdut.xcore.n1p)
+let dc_n1n = v(xdut.xcore.n1n)
+let dc_n2p = v(xdut.xcore.n2p)
+let dc_n2n = v(xdut.xcore.n2n)
+wrdata op.data dc_vcm dc_n1p dc_n1n dc_n2p dc_n2n
+
 foreach k 0 1 2 3 4 5 6 7
   alterparam code=$k
   reset
@@ -18,7 +28,9 @@ foreach k 0 1 2 3 4 5 6 7
   let lp = (i(vslpp) - i(vslpn))/1u
   let bp = (i(vsbpp) - i(vsbpn))/1u
   let hp = (i(vshpp) - i(vshpn))/1u
-  wrdata ac_code{$k}.data lp bp hp
+  let n1 = v(xdut.xcore.n1p)
+  let n2 = v(xdut.xcore.n2p)
+  wrdata ac_code{$k}.data lp bp hp n1 n2
 end
 .endc
 .end

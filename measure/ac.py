@@ -22,7 +22,17 @@ in the sweep, and bp_low_db the highest BP gain at f0/100, each over every
 code (an ideal section of Q = 0.707 gives -40 dB, 0 dB and -37 dB). The
 sweep must then reach 10 f0 too. A run whose operating point fell back to a
 transient gives no figures.
+
+The data files also hold n1 and n2, the voltages of N1 and N2 of half p per
+differential input current amplitude of 1 uA (0.5 uA into each pin), and
+op.data the operating point of vcm and the four state nodes at code 0.
+n1_swing_mv and n2_swing_mv are the highest amplitude over frequency and
+code, the swing per side at full scale. state_low_v and state_high_v are the
+lowest and highest state-node level that the swing reaches from its own
+operating point, and vcm_v is vcm.
 """
+
+import os
 
 import numpy as np
 
@@ -100,8 +110,35 @@ class Response:
         return f0
 
 
+# operating-point name of each state node, and the swing that it carries
+STATE_NODES = {"dc_n1p": "n1", "dc_n1n": "n1", "dc_n2p": "n2", "dc_n2n": "n2"}
+
+
+def read_operating_point(folder):
+    path = os.path.join(folder, "op.data")
+    try:
+        with open(path) as data:
+            lines = [line.split() for line in data if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasureError(f"{path} must hold one line of names and one of values")
+    try:
+        values = dict(zip(lines[0], (float(word) for word in lines[1])))
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {' '.join(lines[1])}")
+    missing = [name for name in ("dc_vcm",) + tuple(STATE_NODES) if name not in values]
+    if missing:
+        raise MeasureError(f"{path} has no {', '.join(missing)}")
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasureError(f"{path} holds NaN or infinite values")
+    return values
+
+
 def measure(folder):
     oplog.check(folder)
+    levels = read_operating_point(folder)
+    swing = {"n1": 0.0, "n2": 0.0}
     f0 = {}
     q = {}
     passband = []
@@ -110,8 +147,10 @@ def measure(folder):
     bp_low = []
     for code in CODES:
         filename = f"ac_code{code}.data"
-        data = read_table(folder, filename, "frequency", complex_vectors=["lp", "bp", "hp"])
+        data = read_table(folder, filename, "frequency", complex_vectors=["lp", "bp", "hp", "n1", "n2"])
         response = Response(data, filename)
+        for node in swing:
+            swing[node] = max(swing[node], float(np.max(np.abs(data[node]))))
         f0[code] = response.f0()
         reference = response.magnitude("lp", f0[code] / 100)
         q[code] = response.magnitude("lp", f0[code]) / reference
@@ -136,6 +175,11 @@ def measure(folder):
         ("lp_stopband_db", max(stopband)),
         ("hp_peak_db", max(hp_peak)),
         ("bp_low_db", max(bp_low)),
+        ("n1_swing_mv", swing["n1"] * 1e3),
+        ("n2_swing_mv", swing["n2"] * 1e3),
+        ("vcm_v", levels["dc_vcm"]),
+        ("state_low_v", min(levels[node] - swing[state] for node, state in STATE_NODES.items())),
+        ("state_high_v", max(levels[node] + swing[state] for node, state in STATE_NODES.items())),
     ]
     return figures
 

@@ -100,7 +100,8 @@ def expected_q(pole, q):
 class AcTest(FolderTest):
     frequency = np.logspace(2, 8, 601)
 
-    def write_codes(self, poles, qs, lp_gain=None, bp_gain=None, hp_gain=None):
+    def write_codes(self, poles, qs, lp_gain=None, bp_gain=None, hp_gain=None, n2_swing=None,
+                    levels=(0.6, 0.6, 0.61, 0.59, 0.6)):
         write_log(self.folder, {})
         for code in range(8):
             x = self.frequency / poles[code]
@@ -108,7 +109,13 @@ class AcTest(FolderTest):
                 ("lp", (lp_gain or {}).get(code, 1) * lowpass(x, qs[code])),
                 ("bp", (bp_gain or {}).get(code, 1) * bandpass(x, qs[code])),
                 ("hp", (hp_gain or {}).get(code, 1) * highpass(x, qs[code])),
+                ("n1", 0.09 * bandpass(x, qs[code])),
+                ("n2", (n2_swing or {}).get(code, 0.18) * lowpass(x, qs[code])),
             ])
+        names = ("dc_vcm", "dc_n1p", "dc_n1n", "dc_n2p", "dc_n2n")
+        with open(os.path.join(self.folder, "op.data"), "w") as data:
+            data.write("b0 " + " ".join(names) + "\n")
+            data.write("0 " + " ".join(f"{value:.6e}" for value in levels) + "\n")
 
     def nominal(self):
         return [125e3 * (1 + code) for code in range(8)], [1 / math.sqrt(2)] * 8
@@ -171,6 +178,37 @@ class AcTest(FolderTest):
             figures = self.measured("ac")
             expected = max(abs(20 * math.log10(bp)), abs(20 * math.log10(hp * hp_loss)))
             self.assertAlmostEqual(figures["passband_error_db"], expected, delta=2e-3)
+
+    def test_state_swing_and_levels(self):
+        poles, qs = self.nominal()
+        self.write_codes(poles, qs)
+        figures = self.measured("ac")
+        # bp peaks at 1 at f0, and lp of Q = 0.707 at 1 at low frequency
+        self.assertAlmostEqual(figures["n1_swing_mv"], 90, delta=0.1)
+        self.assertAlmostEqual(figures["n2_swing_mv"], 180, delta=0.1)
+        self.assertAlmostEqual(figures["vcm_v"], 0.6)
+        self.assertAlmostEqual(figures["state_low_v"], 0.59 - figures["n2_swing_mv"] / 1e3, delta=1e-6)
+        self.assertAlmostEqual(figures["state_high_v"], 0.60 + figures["n2_swing_mv"] / 1e3, delta=1e-6)
+
+    def test_state_swing_worst_code_in_both_orders(self):
+        poles, qs = self.nominal()
+        for high, low in ((2, 6), (6, 2)):
+            self.write_codes(poles, qs, n2_swing={high: 0.25, low: 0.12})
+            figures = self.measured("ac")
+            self.assertAlmostEqual(figures["n2_swing_mv"], 250, delta=0.1)
+
+    def test_missing_operating_point(self):
+        poles, qs = self.nominal()
+        self.write_codes(poles, qs)
+        os.remove(os.path.join(self.folder, "op.data"))
+        self.assertFails("ac", "op.data")
+
+    def test_garbled_operating_point(self):
+        poles, qs = self.nominal()
+        self.write_codes(poles, qs)
+        with open(os.path.join(self.folder, "op.data"), "w") as data:
+            data.write("b0 dc_vcm dc_n1p dc_n1n dc_n2p\n0 0.6 0.6 0.6 0.6\n")
+        self.assertFails("ac", "dc_n2n")
 
     def test_missing_file(self):
         self.write_codes(*self.nominal())
