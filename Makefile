@@ -87,13 +87,27 @@ $(BUILD)/layout/daca.gds: layout/daca.tcl
 drc lvs pex: layout netlist
 	signoff run signoff/daca.toml --only $@
 
-model datasheet:
+model:
 	@echo "make $@: this part of DENBI is not built yet (listed in signoff/pending)" >&2; exit 1
+
+# the datasheet reads the last signoff run and the model's records, and makes either if missing
+$(BUILD)/signoff/denbi/report.json:
+	$(MAKE) signoff
+
+$(BUILD)/model/records.json:
+	$(MAKE) model
+
+datasheet: $(BUILD)/signoff/denbi/report.json $(BUILD)/model/records.json
+	PYTHONPATH=. $(PYTHON) scripts/datasheet.py $(BUILD) doc
 
 unit: ctrl-tran reset-test
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 signoff: all
+	@mkdir -p $(BUILD)/signoff
+	@if git rev-parse --short HEAD > $(BUILD)/signoff/commit.txt 2>/dev/null; then \
+	  git diff --quiet HEAD || sed -i 's/$$/ with uncommitted changes/' $(BUILD)/signoff/commit.txt; \
+	else echo "outside git" > $(BUILD)/signoff/commit.txt; fi
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

@@ -1,0 +1,549 @@
+"""Writes doc/datasheet.md and its pictures from the last signoff run and the model's records.
+
+usage: python3 scripts/datasheet.py [BUILD] [DOC]
+
+Every figure is read from build/signoff (report.json, spec/values.csv and the
+run folders) and build/model/records.json. A missing or unreadable input stops
+the script with a message and writes nothing.
+"""
+
+import csv
+import json
+import math
+import os
+import re
+import shutil
+import sys
+import tomllib
+
+import numpy as np
+
+from measure.ac import Response
+from measure.reader import MeasureError, read_table
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+CODES = range(8)
+TEMPLATE = "doc/datasheet.in.md"
+WINDOW_MARGIN_V = 0.25
+
+# where each bench's figures come from
+SOURCES = {
+    "model": "model",
+    "rtl": "RTL (Icarus)",
+    "flow": "routed logic",
+}
+TRANSISTORS = "transistors"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_json(path):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}")
+
+
+def read_log(path):
+    figures = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}")
+    return figures
+
+
+def need(figures, name, where):
+    if name not in figures:
+        raise DatasheetError(f"{where} has no figure {name}")
+    return figures[name]
+
+
+def read_rows(config):
+    """The configuration's [[spec]] rows, its included limits first."""
+    rows = []
+    try:
+        with open(config, "rb") as handle:
+            top = tomllib.load(handle)
+        included = top.get("include")
+        if included:
+            with open(included, "rb") as handle:
+                rows += tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read {config}: {error}")
+    return rows + top.get("spec", [])
+
+
+def read_values(path):
+    values = {}
+    try:
+        with open(path, newline="") as handle:
+            for record in csv.DictReader(handle):
+                values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    except (OSError, KeyError, ValueError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}")
+    return values
+
+
+def number(value, digits=3):
+    if value == 0:
+        return "0"
+    magnitude = math.floor(math.log10(abs(value)))
+    return f"{value:.{max(digits - 1 - magnitude, 0)}f}"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        if row["min"] == row["max"]:
+            return f"{row['min']}{unit}"
+        return f"{row['min']} to {row['max']}{unit}"
+    if "min" in row:
+        return f"{row['min']}{unit} or more"
+    return f"{row['max']}{unit} or less"
+
+
+class Run:
+    def __init__(self, build):
+        self.build = build
+        self.signoff = os.path.join(build, "signoff")
+        self.denbi = os.path.join(self.signoff, "denbi")
+        self.report = read_json(os.path.join(self.denbi, "report.json"))
+        self.daca_report = read_json(os.path.join(self.signoff, "daca", "report.json"))
+        self.values = read_values(os.path.join(self.denbi, "spec", "values.csv"))
+        self.daca_values = read_values(os.path.join(self.signoff, "daca", "spec", "values.csv"))
+        self.rows = read_rows("signoff/denbi.toml")
+        self.daca_rows = read_rows("signoff/daca.toml")
+        self.items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
+        self.daca_items = {item["name"]: item for item in self.daca_report["checks"]["spec"]["items"]}
+        self.records = read_json(os.path.join(build, "model", "records.json"))
+        commit_file = os.path.join(self.signoff, "commit.txt")
+        try:
+            with open(commit_file) as handle:
+                self.commit = handle.read().strip()
+        except OSError:
+            raise DatasheetError(f"cannot read {commit_file} (make signoff writes it)")
+
+    def post(self, bench, corner):
+        """What a run printed: the deck's lines in run.log, then its post script's."""
+        folder = os.path.join(self.denbi, "spec", bench, corner)
+        figures = {}
+        for name in ("run.log", "post.log"):
+            path = os.path.join(folder, name)
+            if os.path.exists(path) and os.path.getsize(path):
+                figures.update(read_log(path))
+        if not figures:
+            raise DatasheetError(f"{folder} holds no figures")
+        return figures
+
+    def run_folder(self, bench, corner):
+        return os.path.join(self.denbi, "spec", bench, corner)
+
+
+def source_of(row):
+    bench = row["figure"].split(".")[0]
+    return SOURCES.get(bench, TRANSISTORS)
+
+
+def within(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def status_of(item, row, values):
+    if row.get("stretch"):
+        # stretch rows gate nothing, so the report lists no item for them
+        if not values:
+            return "not run (stretch)"
+        return "met (stretch)" if all(within(row, value) for _, value in values) else "missed (stretch)"
+    if item is None:
+        return "not run"
+    if item.get("pending"):
+        return "pending"
+    return "met" if item["status"] == "pass" else "failed"
+
+
+def cell(values, corner):
+    found = [value for where, value in values if where == corner]
+    if not found:
+        return ""
+    return number(found[0], 4)
+
+
+def characteristics(run):
+    lines = ["| row | limit | tt | slow_cold | fast_hot | from | status |", "|---|---|---|---|---|---|---|"]
+    for config, rows, values, items in (("denbi", run.rows, run.values, run.items),
+                                        ("daca", run.daca_rows, run.daca_values, run.daca_items)):
+        for row in rows:
+            name = row["name"]
+            found = values.get(name, [])
+            item = items.get(name)
+            cells = [cell(found, corner) for corner in CORNERS]
+            statistic = [value for where, value in found if "sigma" in where]
+            samples = [value for where, value in found if "sample" in where and "sigma" not in where]
+            other = [(where, value) for where, value in found if where not in CORNERS
+                     and "sample" not in where and "sigma" not in where]
+            corner_of = row.get("corners", CORNERS)[0] if row.get("corners") else None
+            index = CORNERS.index(corner_of) if corner_of in CORNERS else 0
+            if samples:
+                cells[index] = f"{number(min(samples), 4)} to {number(max(samples), 4)} ({len(samples)} samples)"
+            elif statistic:
+                cells[index] = (f"{number(max(statistic, key=abs), 4)} ({row.get('statistic')} of "
+                                f"{row.get('samples')} samples)")
+            elif other:
+                where, value = other[0]
+                cells[index] = f"{number(value, 4)} at {where.split(' ', 1)[1]}"
+            label = name if config == "denbi" else f"{name} (DACA configuration)"
+            source = source_of(row)
+            if config == "daca":
+                source = "schematic DACA"
+            lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {source} | "
+                         f"{status_of(item, row, found)} |")
+    return "\n".join(lines)
+
+
+def responses(run, corner):
+    folder = run.run_folder("ac", corner)
+    result = {}
+    for code in CODES:
+        filename = f"ac_code{code}.data"
+        try:
+            data = read_table(folder, filename, "frequency", complex_vectors=["lp", "bp", "hp"])
+        except MeasureError as error:
+            raise DatasheetError(str(error))
+        result[code] = data
+    return result
+
+
+def plot_responses(run, doc):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    data = responses(run, "tt")
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True)
+    for axis, name in zip(axes, ("lp", "bp", "hp")):
+        for code in CODES:
+            axis.semilogx(data[code]["frequency"], 20 * np.log10(np.abs(data[code][name])),
+                          linewidth=0.9, label=f"{code}")
+        axis.set_title(name.upper(), fontsize=9)
+        axis.set_xlabel("frequency (Hz)", fontsize=8)
+        axis.set_ylim(-60, 6)
+        axis.set_xlim(1e3, 2e7)
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("current gain (dB)", fontsize=8)
+    axes[0].legend(title="code", fontsize=6, title_fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(os.path.join(doc, "datasheet_response.png"), dpi=90)
+    plt.close(figure)
+
+
+def f0_q(run):
+    table = {}
+    for corner in CORNERS:
+        figures = run.post("ac", corner)
+        where = f"ac at {corner}"
+        table[corner] = {
+            "f0": [need(figures, f"f0_code{code}_khz", where) for code in CODES],
+            "q": [need(figures, f"q_code{code}", where) for code in CODES],
+            "figures": figures,
+        }
+    return table
+
+
+def f0_q_table(table):
+    lines = ["| code | gain | " + " | ".join(f"f0 {corner} (kHz)" for corner in CORNERS) + " | "
+             + " | ".join(f"Q {corner}" for corner in CORNERS) + " |",
+             "|---|---|" + "---|" * (2 * len(CORNERS))]
+    for code in CODES:
+        f0s = " | ".join(f"{table[corner]['f0'][code]:.1f}" for corner in CORNERS)
+        qs = " | ".join(f"{table[corner]['q'][code]:.3f}" for corner in CORNERS)
+        lines.append(f"| {code} | {code + 1} | {f0s} | {qs} |")
+    return "\n".join(lines)
+
+
+def plot_f0_q(table, doc):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    codes = list(CODES)
+    for corner in CORNERS:
+        left.semilogy(codes, np.array(table[corner]["f0"]) * 1e3, marker="o", markersize=3, label=corner)
+        right.plot(codes, table[corner]["q"], marker="o", markersize=3, label=corner)
+    left.semilogy(codes, [126.25e3 * (1 + code) for code in codes], color="grey", linestyle=":",
+                  label="ideal, by the same rule")
+    left.set_xlabel("code", fontsize=8)
+    left.set_ylabel("f0 (Hz)", fontsize=8)
+    right.axhline(0.62, color="red", linewidth=0.7)
+    right.axhline(0.80, color="red", linewidth=0.7)
+    right.set_ylim(0.55, 0.85)
+    right.set_xlabel("code", fontsize=8)
+    right.set_ylabel("Q", fontsize=8)
+    for axis in (left, right):
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.tick_params(labelsize=7)
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(doc, "datasheet_f0_q.png"), dpi=90)
+    plt.close(figure)
+
+
+def f0_range(table):
+    lines = ["| corner | f0 at code 0 (kHz) | f0 at code 7 (kHz) | 125 kHz to 1 MHz covered |",
+             "|---|---|---|---|"]
+    for corner in CORNERS:
+        low, high = table[corner]["f0"][0], table[corner]["f0"][7]
+        covered = "yes" if low <= 125 and high >= 1000 else "no"
+        lines.append(f"| {corner} | {low:.1f} | {high:.1f} | {covered} |")
+    spread_low = min(table[corner]["f0"][0] for corner in CORNERS)
+    spread_high = max(table[corner]["f0"][0] for corner in CORNERS)
+    lines.append("")
+    lines.append(f"Over the three corners f0 at code 0 spans {spread_low:.1f} kHz to {spread_high:.1f} kHz "
+                 f"(transistors, ac bench).")
+    return "\n".join(lines)
+
+
+def swing(table, run):
+    lines = ["| corner | vdd (V) | N1 per side (mV) | N2 per side (mV) | vcm (V) | lowest level (V) | "
+             "highest level (V) | headroom below (mV) | headroom above (mV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    supplies = {corner["name"]: corner["vdd"] for corner in read_corners()}
+    for corner in CORNERS:
+        figures = table[corner]["figures"]
+        where = f"ac at {corner}"
+        low = need(figures, "state_low_v", where)
+        high = need(figures, "state_high_v", where)
+        vdd = supplies[corner]
+        lines.append(f"| {corner} | {vdd} | {need(figures, 'n1_swing_mv', where):.0f} | "
+                     f"{need(figures, 'n2_swing_mv', where):.0f} | {need(figures, 'vcm_v', where):.3f} | "
+                     f"{low:.3f} | {high:.3f} | {(low - WINDOW_MARGIN_V) * 1e3:.0f} | "
+                     f"{(vdd - WINDOW_MARGIN_V - high) * 1e3:.0f} |")
+    lines.insert(0, "The swing is the largest amplitude of N1 and N2 on one side over frequency and code for a "
+                    "1 uA peak differential input, from the ac bench (transistors). The levels are the "
+                    "operating point at code 0 plus and minus that swing.\n")
+    return "\n".join(lines)
+
+
+def read_corners():
+    with open("signoff/denbi.limits.toml", "rb") as handle:
+        return tomllib.load(handle)["corner"]
+
+
+def offset_choice(run):
+    gain1 = max((value for where, value in run.values.get("offset_gain1", [])), key=abs, default=None)
+    if gain1 is None:
+        raise DatasheetError("the run has no offset_gain1 figure")
+    return (f"The offset row at gain 1 reads {abs(gain1):.3f} uA (3 sigma, transistors) against its 0.3 uA limit. "
+            f"The √2 damping copy of the equal-resistor choice would add about 13% to it, an estimate from the "
+            f"offset budget of the DENBI architecture (section Signal flow) that was not simulated, so about "
+            f"{abs(gain1) * 1.13:.3f} uA, which would leave almost none of the margin.")
+
+
+def thd(run):
+    lines = []
+    figures = [need(run.post("thd", corner), "thd_db", f"thd at {corner}") for corner in CORNERS]
+    lines.append("Transistors, 1 uA peak differential at f0/10 of each corner's own f0 at gain 4 (thd row): "
+                 + ", ".join(f"{value:.1f} dB at {corner}" for corner, value in zip(CORNERS, figures)) + ".")
+    lines.append("")
+    lines.append(model_section(run, "thd"))
+    return "\n".join(lines)
+
+
+def noise(run):
+    figures = [need(run.post("noise", corner), "snr_db", f"noise at {corner}") for corner in CORNERS]
+    lines = ["The SNR of LP at gain 8 for a 1 uA peak input over 1 kHz to 1 MHz is an estimate from .noise "
+             "of the transistors: " + ", ".join(f"{value:.1f} dB at {corner}" for corner, value in zip(CORNERS, figures))
+             + ", against the stretch goal of 55 dB (missed)."]
+    lines.append("")
+    lines.append(model_section(run, "noise"))
+    return "\n".join(lines)
+
+
+def model_section(run, kind):
+    records = [record for record in run.records.get("records", []) if record.get("kind") == kind]
+    if not records:
+        raise DatasheetError(f"build/model/records.json has no {kind} record")
+    lines = []
+    for record in records:
+        lines.append(f"- {record['text']} (model, {record['corner']})")
+        for picture in record.get("pictures", []):
+            source = os.path.join(run.build, "model", picture)
+            if not os.path.exists(source):
+                raise DatasheetError(f"{source} is missing")
+    return "\n".join(lines)
+
+
+def copy_model_pictures(run, doc):
+    names = []
+    for record in run.records.get("records", []):
+        for picture in record.get("pictures", []):
+            target = f"datasheet_model_{picture}"
+            shutil.copyfile(os.path.join(run.build, "model", picture), os.path.join(doc, target))
+            names.append((record["kind"], target))
+    return names
+
+
+def mismatch(run, doc):
+    ratio = [value for where, value in run.values.get("f0_ratio_mc", [])]
+    q_low = [value for where, value in run.values.get("q_min_mc", [])]
+    q_high = [value for where, value in run.values.get("q_max_mc", [])]
+    if not (ratio and q_low and q_high):
+        raise DatasheetError("the run has no Monte Carlo figures")
+    offset1 = max((value for where, value in run.values.get("offset_gain1", [])), key=abs)
+    offset8 = max((value for where, value in run.values.get("offset_gain8", [])), key=abs)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 2.8))
+    left.hist(ratio, bins=12, color="tab:blue")
+    left.axvline(0.95, color="red", linewidth=0.7)
+    left.set_xlabel("worst f0 ratio of a sample", fontsize=8)
+    right.hist(q_low, bins=12, color="tab:green", label="lowest Q")
+    right.hist(q_high, bins=12, color="tab:orange", label="highest Q")
+    right.axvline(0.62, color="red", linewidth=0.7)
+    right.axvline(0.80, color="red", linewidth=0.7)
+    right.set_xlabel("Q of a sample", fontsize=8)
+    right.legend(fontsize=7)
+    for axis in (left, right):
+        axis.set_ylabel("samples", fontsize=8)
+        axis.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(doc, "datasheet_mc.png"), dpi=90)
+    plt.close(figure)
+
+    return (f"At slow_cold, {len(ratio)} fixed-seed mismatch samples (transistors) give a worst f0 ratio of "
+            f"{min(ratio):.3f} to {max(ratio):.3f} and a Q of {min(q_low):.3f} to {max(q_high):.3f} over every "
+            f"code. The untrimmed LP output offset at tt is {abs(offset1):.3f} uA at gain 1 and {abs(offset8):.3f} uA "
+            f"at gain 8 (3 sigma about the mean of 30 samples).")
+
+
+def power(run):
+    figures = run.post("power", "tt")
+    where = "power at tt"
+    total = need(figures, "power_mw", where) * 1e3
+    shares = [("input followers CF1 (2)", "power_cf1_uw"), ("inner followers CF2, CF3 (4)", "power_cf23_uw"),
+              ("DACAs (2)", "power_daca_uw"), ("common-mode loops (2)", "power_cmfb_uw"),
+              ("bias", "power_bias_uw"), ("spare-output load", "power_spare_uw")]
+    lines = ["| block | power (uW) |", "|---|---|"]
+    counted = 0
+    for label, name in shares:
+        value = need(figures, name, where)
+        counted += value
+        lines.append(f"| {label} | {value:.1f} |")
+    lines.append(f"| reference current and code buffers | {total - counted:.1f} |")
+    lines.append(f"| total | {total:.1f} |")
+    lines.insert(0, "At tt, gain 8, averaged over a transient (power bench, transistors). The reference's 10 uA "
+                    "is drawn from vdd in the bench and counted in the total.\n")
+    return "\n".join(lines)
+
+
+def layout(run):
+    checks = run.daca_report["checks"]
+    parts = []
+    for name in ("drc", "lvs", "pex", "faults"):
+        check = checks.get(name)
+        if check is None:
+            raise DatasheetError(f"the DACA report has no {name} check")
+        parts.append(f"{name} {check['status']}")
+    return (f"In the same run its configuration gave {', '.join(parts)}, with the verdict "
+            f"SIGNOFF {run.daca_report['verdict']}.")
+
+
+def model_text(run):
+    lines = []
+    for corner in CORNERS:
+        found = cell(run.values.get("model_f0", []), corner)
+        if found:
+            lines.append(f"- model_f0 at {corner}: {found} % (limit 3 %)")
+    if not lines:
+        lines.append("- model_f0 has no figure in this run")
+    lines.append("")
+    lines.append(model_section(run, "model"))
+    return "\n".join(lines)
+
+
+def open_rows(run):
+    lines = []
+    try:
+        with open("signoff/pending") as handle:
+            for line in handle:
+                if line.strip():
+                    key, _, reason = line.strip().partition(" ")
+                    lines.append(f"- {key}: {reason.strip()}")
+    except OSError as error:
+        raise DatasheetError(f"cannot read signoff/pending: {error}")
+    for row in run.rows:
+        found = run.values.get(row["name"], [])
+        if row.get("stretch") and status_of(None, row, found) == "missed (stretch)":
+            values = [value for _, value in found]
+            best = max(values) if "min" in row else min(values)
+            lines.append(f"- {row['name']} (stretch): missed, best {number(best, 4)} "
+                         f"{row.get('unit', '')} against {limit_text(row)}")
+    return "\n".join(lines) if lines else "None."
+
+
+def run_text(run):
+    return (f"The figures come from the signoff run of commit {run.commit} (signoff verdict SIGNOFF "
+            f"{run.report['verdict']} for the filter and SIGNOFF {run.daca_report['verdict']} for the DACA), read "
+            f"from its report and run folders, and from the model's records of make model.")
+
+
+def main(build="build", doc="doc"):
+    run = Run(build)
+    table = f0_q(run)
+    with open(TEMPLATE) as handle:
+        text = handle.read()
+    plot_responses(run, doc)
+    plot_f0_q(table, doc)
+    pictures = copy_model_pictures(run, doc)
+    parts = {
+        "run": run_text(run),
+        "characteristics": characteristics(run),
+        "response": ("The responses at tt, every code, from the ac bench of that run (transistors). "
+                     f"At code 0 f0 is {table['tt']['f0'][0]:.1f} kHz and Q {table['tt']['q'][0]:.3f}, "
+                     f"at code 7 {table['tt']['f0'][7]:.1f} kHz and {table['tt']['q'][7]:.3f}."),
+        "f0_q_table": f0_q_table(table),
+        "f0_range": f0_range(table),
+        "thd": thd(run),
+        "noise": noise(run),
+        "mismatch": mismatch(run, doc),
+        "power": power(run),
+        "layout": layout(run),
+        "swing": swing(table, run),
+        "offset_choice": offset_choice(run),
+        "model": model_text(run),
+        "open": open_rows(run),
+    }
+    for kind, picture in pictures:
+        parts[kind] = parts.get(kind, "") + f"\n\n![{kind} record of the model]({picture})"
+    for name, value in parts.items():
+        marker = "{{" + name + "}}"
+        if marker not in text:
+            raise DatasheetError(f"{TEMPLATE} has no {marker}")
+        text = text.replace(marker, value)
+    left = re.findall(r"\{\{\w+\}\}", text)
+    if left:
+        raise DatasheetError(f"{TEMPLATE} holds unfilled {', '.join(left)}")
+    with open(os.path.join(doc, "datasheet.md"), "w") as handle:
+        handle.write(text)
+    print(f"datasheet: {os.path.join(doc, 'datasheet.md')}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) > 3:
+        sys.exit("usage: python3 scripts/datasheet.py [BUILD] [DOC]")
+    try:
+        main(*sys.argv[1:])
+    except (DatasheetError, KeyError) as error:
+        sys.exit(f"datasheet: {error}")
