@@ -14,7 +14,7 @@ SEEDS ?= $(shell seq 1 30)
 PROCESSES := tt ss ff sf fs
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all setup deps netlist rtl reset-test ctrl-tran sim mc test unit signoff layout drc lvs pex model datasheet clean check-corner
+.PHONY: all setup deps netlist rtl rtl-test ctrl-tran flow sim mc test unit signoff layout drc lvs pex model datasheet clean check-corner
 
 all: netlist rtl layout
 
@@ -47,8 +47,19 @@ $(BUILD)/rtl/denbi_ctrl.spice: $(BUILD)/rtl/denbi_ctrl.json scripts/spice_netlis
 	$(PYTHON) scripts/spice_netlist.py $< $(STDCELL_SPICE) $@ --top denbi_ctrl \
 	  --pins clk rst_n load code0 code1 code2 b0 b1 b2
 
-reset-test:
-	sh tests/rtl/reset.sh
+# reset test and logic bench; their script exits 0 whatever the figures, so the target reads them
+rtl-test:
+	@mkdir -p $(BUILD)/rtl
+	set -o pipefail; sh tests/rtl/rtl.sh | tee $(BUILD)/rtl/rtl_figures.txt
+	@grep -q '^reset_unknowns = 0$$' $(BUILD)/rtl/rtl_figures.txt
+	@grep -q '^failures = 0$$' $(BUILD)/rtl/rtl_figures.txt
+
+# denbi_ctrl through the stock flow, timed at the slow and fast corners
+flow:
+	@mkdir -p $(BUILD)/flow
+	set -o pipefail; sh scripts/flow.sh | tee $(BUILD)/flow/figures.txt
+	@grep -q '^violations = 0$$' $(BUILD)/flow/figures.txt
+	@grep -Eq '^worst_slack_ns = [0-9]' $(BUILD)/flow/figures.txt
 
 ctrl-tran: $(BUILD)/rtl/denbi_ctrl.spice
 	CELLS=" " RUN_MINUTES=5 scripts/run tests/rtl/ctrl_tran.sp $(BUILD)/rtl/ctrl_tran tt 1.2 27
@@ -90,7 +101,7 @@ drc lvs pex: layout netlist
 model datasheet:
 	@echo "make $@: this part of DENBI is not built yet (listed in signoff/pending)" >&2; exit 1
 
-unit: ctrl-tran reset-test
+unit: ctrl-tran rtl-test
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 signoff: all
