@@ -77,7 +77,7 @@ On a fresh machine with the PDK under PDK_ROOT, from the project's root:
     make setup sim      # installs what the project uses, then the ac bench at tt, 1.2 V, 27 C, code 0
     make setup test     # installs, then the project's tests and signoff run on every configuration
 
-`make sim CORNER=ss VDD=1.08 TEMP=-40 CODE=5` prints f0, Q and the LP, BP and HP gains of that code and writes a picture of the three responses under build/sim/. `make mc CORNER=ss VDD=1.08 TEMP=-40` runs the ac bench over 30 fixed seeds and prints each sample and the worst. A corner name outside tt, ss, ff, sf and fs, or a code outside 0 to 7, stops with a message and simulates nothing. `make layout` draws the DACA with Magic under build/layout, and `make drc`, `make lvs` and `make pex` run signoff's layout checks on it and print their result. `make model` and `make datasheet` say that the part is not built yet and fail.
+`make sim CORNER=ss VDD=1.08 TEMP=-40 CODE=5` prints f0, Q and the LP, BP and HP gains of that code and writes a picture of the three responses under build/sim/. `make mc CORNER=ss VDD=1.08 TEMP=-40` runs the ac bench over 30 fixed seeds and prints each sample and the worst. A corner name outside tt, ss, ff, sf and fs, or a code outside 0 to 7, stops with a message and simulates nothing. `make layout` draws the DACA with Magic under build/layout, and `make drc`, `make lvs` and `make pex` run signoff's layout checks on it and print their result. `make flow` places and routes denbi_ctrl with the stock OpenROAD flow under build/flow and prints its worst slack at the slow and fast corners and its count of routing violations. `make model` and `make datasheet` say that the part is not built yet and fail.
 
 ## Ports
 
@@ -107,6 +107,7 @@ On a fresh machine with the PDK under PDK_ROOT, from the project's root:
 | layout | the DACA's Magic script, drawn with the kit's device generators |
 | spice | the filter's top level and its core of instances |
 | rtl | denbi_ctrl; `make rtl` synthesises it to the kit's standard cells for the analog benches |
+| flow | the design configuration, constraints and timing script of denbi_ctrl for the stock OpenROAD flow |
 | benches | plain ngspice testbenches of the filter, and block benches under benches/blocks |
 | measure | the project's measurements (f0 and Q, THD, settling, loop gain, gain error), with tests under tests |
 | signoff | the signoff configurations of the filter and of the drawn DACA, the locked limits and the pending list |
