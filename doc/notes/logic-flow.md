@@ -71,7 +71,7 @@ From `signoff sim signoff/denbi.toml flow --corner tt` on commit 457ffd3 (run fo
 | flow.worst_slack_ns | 0.237 ns | | 0 ns or more |
 | flow.violations | 0 | | 0 |
 
-The routed block holds 3 sg13g2_dfrbpq_1, 3 sg13g2_mux2_1, 8 input and output buffers, 3 clock buffers, a dummy clock load and 3 sg13g2_dlygate4sd3_1. The repair after clock-tree synthesis found 6 hold endpoints under the 0.2 ns margin and placed the delay cells on the Q outputs, in the hold-back loops of the register. The stock flow took 43.8 s wall and 50.8 s of CPU time on 2 cores, and the two timing runs about 1 s each.
+The routed block holds 3 sg13g2_dfrbpq_1, 3 sg13g2_mux2_1, 8 input and output buffers, 3 clock buffers, a dummy clock load and 3 sg13g2_dlygate4sd3_1. The repair after clock-tree synthesis found 6 hold endpoints under the 0.2 ns margin and placed the delay cells on the Q outputs, in the hold-back loops of the register. The flow's own final report, which loads both corners and applies no derate, gave 12.493 ns of setup and 0.256 ns of hold slack. The stock flow took 43.8 s wall and 50.8 s of CPU time on 2 cores, and the two timing runs about 1 s each.
 
 ## Failures met
 
