@@ -29,12 +29,15 @@ deps:
 
 netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-# xschem needs a writable ~/.xschem, and runs started together need the undo buffer in memory
+# xschem needs a writable ~/.xschem, and runs started together need the undo buffer in memory.
+# the library path takes in xschem/ because batch xschem finds the daca subcell symbols nowhere else
 $(BUILD)/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(BUILD)/home/.xschem
-	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(abspath $(BUILD)/home) XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+$(BUILD)/netlist/daca.spice: xschem/daca_unit.sch xschem/daca_unit.sym xschem/daca_steer.sch xschem/daca_steer.sym
 
 # code register, gate netlist for the analog benches
 rtl: $(BUILD)/rtl/denbi_ctrl.spice

@@ -45,10 +45,14 @@ let unit = @n.xdaca.xmu0p.nsg13_lv_pmos[ids]
 let input = @n.xdaca.xmip.nsg13_lv_pmos[ids]
 let unit_error = (unit - input) * 1e9
 echo "daca_unit_error_na = $&unit_error"
+* the switched units are instances of daca_unit, so their mirror device is xu<index><half>.xmu
 foreach half p n
-  foreach index 0 1 2 3 4 5 6 7
-    let unit = @n.xdaca.xmu{$index}{$half}.nsg13_lv_pmos[ids]
-    let input = @n.xdaca.xmi{$half}.nsg13_lv_pmos[ids]
+  let input = @n.xdaca.xmi{$half}.nsg13_lv_pmos[ids]
+  let unit = @n.xdaca.xmu0{$half}.nsg13_lv_pmos[ids]
+  let unit_error = (unit - input) * 1e9
+  echo "unit 0$half error na: $&unit_error"
+  foreach index 1 2 3 4 5 6 7
+    let unit = @n.xdaca.xu{$index}{$half}.xmu.nsg13_lv_pmos[ids]
     let unit_error = (unit - input) * 1e9
     echo "unit $index$half error na: $&unit_error"
   end
