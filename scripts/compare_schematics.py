@@ -97,9 +97,10 @@ def compare(cell, old, new, folder):
     if devices[0] != devices[1]:
         failures.append("device lines differ: " + "; ".join(sorted(set(devices[0]) ^ set(devices[1]))[:6]))
     count = re.search(r"Number of devices: *(\d+)", text)
+    loose = sorted(set(re.findall(r"\(1\) disconnected node: (\S+)", text)))
     print(f"{cell}: netgen {'unique match' if 'Circuits match uniquely' in text else 'no match'}, "
-          f"{count.group(1) if count else '?'} devices, {len(devices[1])} device lines"
-          + (", " + ", ".join(failures) if failures else ", same circuit"))
+          f"{count.group(1) if count else '?'} devices, {len(devices[1])} device lines, "
+          f"unconnected {' '.join(loose) or 'none'}" + (", " + ", ".join(failures) if failures else ", same circuit"))
     return not failures
 
 
