@@ -30,7 +30,7 @@ deps:
 netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 # xschem needs a writable ~/.xschem, and runs started together need the undo buffer in memory.
-# the library path takes in xschem/ because batch xschem finds the daca subcell symbols nowhere else
+# xschem/ goes on the library path because batch xschem does not look beside the schematic for the daca subcell symbols
 $(BUILD)/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(BUILD)/home/.xschem
 	HOME=$(abspath $(BUILD)/home) XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) \

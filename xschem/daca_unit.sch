@@ -15,7 +15,7 @@ C {iopin.sym} 280 60 0 0 {name=p8 lab=pu}
 C {iopin.sym} 520 360 0 0 {name=p9 lab=nu}
 C {iopin.sym} -80 -60 0 1 {name=p10 lab=vdd}
 C {iopin.sym} -80 560 0 1 {name=p11 lab=vss}
-T {switched unit of the DACA, one for each of the 1, 2 and 4 units of a half} -80 -170 0 0 0.3 0.3 {}
+T {switched unit of the DACA, placed seven times in each half (one on b0, two on b1, four on b2)} -80 -170 0 0 0.3 0.3 {}
 N -80 -60 460 -60 {lab=vdd}
 N -80 560 220 560 {lab=vss}
 
