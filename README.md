@@ -17,7 +17,7 @@ The filter is the two-DACA signal-flow-graph biquad of L. Langhammer and J. Jera
 |---|---|---|
 | input follower (CF1, both halves) | mocf (xschem) | regulating amplifier driving a PMOS gate line, cascoded class-A outputs at 1 uA, input branch with a matched bleed for the source's 1 pF |
 | inner followers (CF2 and CF3, four) | mocf_inner (xschem) | the same structure sized for the small capacitance of X2 and X3 |
-| DACA (two, both halves each) | daca (xschem, drawn in layout/daca.tcl) | active input, fixed unit and 1, 2, 4 units of 1.5 uA steered by the code, removal sinks on vcmc |
+| DACA (two, both halves each) | daca with its subcells daca_unit and daca_steer (xschem, drawn in layout/daca.tcl) | active input, fixed unit and 1, 2, 4 units of 1.5 uA steered by the code, removal sinks on vcmc |
 | common-mode feedback (two) | cmfb (xschem) | 10 Mohm rhigh sense strings, degenerated linear path into the integrator, a normally-off start-up boost into its capacitor, output on vcmc |
 | bias | bias (xschem) | unit lines, wide-swing cascode gates, vcm, and the vrz servo of the phase-lead devices |
 | filter | denbi (spice/denbi.sp) | the six followers, two DACAs, 5 pF cap_cmim state capacitors over phase-lead networks, R1 = 2 x 90 kohm and R2 = 4 x 90 kohm rhigh per half |
@@ -103,7 +103,7 @@ On a fresh machine with the PDK under PDK_ROOT, from the project's root:
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells mocf, mocf_inner, daca, cmfb and bias; `make netlist` writes their SPICE netlists to build/netlist |
+| xschem | leaf cells mocf, mocf_inner, daca (with its switched unit daca_unit and bit steering daca_steer), cmfb and bias; `make netlist` writes their SPICE netlists to build/netlist |
 | layout | the DACA's Magic script, drawn with the kit's device generators |
 | spice | the filter's top level and its core of instances |
 | rtl | denbi_ctrl; `make rtl` synthesises it to the kit's standard cells for the analog benches |
