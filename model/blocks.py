@@ -1,0 +1,216 @@
+"""Small-signal admittance of every instance of the filter, each simulated alone at the corner.
+
+Every instance of the core and every source or load of the ac bench is copied into a block
+deck with its signal nodes renamed, so that no two instances share one. Each signal node of a
+copy is held at its DC level by a voltage source, and the k-th run excites the k-th node of
+every copy at once. The currents of the sources then give the admittance matrix of each
+instance, at the frequencies of the ac bench and down to 1 Hz for the DC terms.
+"""
+
+import os
+
+import numpy as np
+
+from measure.reader import MeasureError, read_table
+
+from model import netlist, spice
+
+SWEEP = "dec 40 1 20meg"
+CODES = range(8)
+# gain of the dc servo that sets each daca's removal-sink gate, in V/A
+SERVO_GAIN = 1e7
+
+
+def copy_name(instance, node):
+    return f"{instance.name}_{node}"
+
+
+def source_name(instance, node):
+    return f"vp_{instance.name}_{node}"
+
+
+class Layout:
+    """Instances of the filter, the nodes that carry signal and the DC level of each."""
+
+    def __init__(self):
+        self.core = netlist.core_instances()
+        self.fixture, self.senses = netlist.fixture_instances()
+        self.held = netlist.held_nodes(self.core)
+        self.levels = netlist.levels(self.core, self.held)
+        self.ports = {}
+        for instance in self.core + self.fixture:
+            self.ports[instance.name] = netlist.signal_ports(instance, self.held)
+        self.signal = [instance for instance in self.core + self.fixture if self.ports[instance.name]]
+        self.background = [instance for instance in self.core if not self.ports[instance.name]]
+        bias = [instance for instance in self.core if instance.kind == "bias"]
+        if len(bias) != 1:
+            raise MeasureError(f"the core holds {len(bias)} bias cells, the model expects one")
+        self.nodes = sorted({node for instance in self.signal for node in self.ports[instance.name]})
+        for node in netlist.INPUTS + netlist.OUTPUTS:
+            if node not in self.nodes:
+                raise MeasureError(f"no instance drives or loads {node}")
+
+        # held nodes that the bias cell, the dummy load or the code lines drive and that several
+        # copies share are buffered, so that no copy's test current reaches another through them
+        driven = {node for instance in self.background for node in instance.nodes}
+        driven |= {node for instance in self.core if instance.kind == "daca"
+                   for node, port in zip(instance.nodes, netlist.PORTS["daca"]) if port in ("b0", "b1", "b2")}
+        users = {}
+        for instance in self.signal:
+            for node in set(instance.nodes) - set(self.ports[instance.name]):
+                users.setdefault(node, set()).add(instance.name)
+        self.buffered = sorted(node for node, names in users.items()
+                               if node in self.held and node in driven and node not in netlist.SUPPLIES
+                               and len(names) > 1)
+        if "vcm" not in self.buffered:
+            self.buffered.append("vcm")
+
+    def level(self, node):
+        level = self.levels.get(node, "vcm" if node in netlist.INPUTS else "half")
+        return held_name(level) if level in self.buffered else level
+
+    def buffers(self):
+        return "\n".join(f"e_{node} {held_name(node)} 0 {node} 0 1" for node in self.buffered)
+
+
+def held_name(node):
+    return f"{node}_held"
+
+
+def supplies():
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vground vss 0 0",
+        "vhalf half 0 {vdd/2}",
+        "iref vdd iref 10u",
+        "rref vdd iref 10meg",
+    ])
+
+
+def copy_lines(layout, instance):
+    mapping = {node: held_name(node) for node in instance.nodes if node in layout.buffered}
+    mapping.update({node: copy_name(instance, node) for node in layout.ports[instance.name]})
+    lines = []
+    if instance.kind == "daca":
+        # the removal sinks' gate is servoed so that the held outputs take no dc current
+        control = instance.nodes[netlist.PORTS["daca"].index("vcmc")]
+        mapping[control] = copy_name(instance, "vcmc")
+        outputs = [instance.nodes[netlist.PORTS["daca"].index(port)] for port in ("outp", "outn")]
+        currents = " + ".join(f"i({source_name(instance, node)})" for node in outputs)
+        lines += [
+            f"bservo_{instance.name} {copy_name(instance, 'servo')} 0 v = v(vbn_held) + {SERVO_GAIN:g}*({currents})",
+            f"rservo_{instance.name} {copy_name(instance, 'servo')} {copy_name(instance, 'vcmc')} 1g",
+            f"cservo_{instance.name} {copy_name(instance, 'vcmc')} 0 1",
+        ]
+    lines.append(instance.text(mapping))
+    for node in layout.ports[instance.name]:
+        lines.append(f"{source_name(instance, node)} {copy_name(instance, node)} {layout.level(node)} dc 0 ac 0")
+    return lines
+
+
+def control(layout, copies, runs, prefix, loop_codes):
+    lines = [".control", "set wr_vecnames", "set wr_singlescale"]
+    sources = [(instance, node) for instance in copies for node in layout.ports[instance.name]]
+    vectors = " ".join(f"i({source_name(instance, node)})" for instance, node in sources)
+    dc_name = f"{prefix}{{$k}}_dc.txt" if loop_codes else f"{prefix}_dc.txt"
+    body = ["op", f"print {vectors} > {dc_name}"]
+    for run in range(runs):
+        for instance in copies:
+            ports = layout.ports[instance.name]
+            if run < len(ports):
+                body.append(f"alter {source_name(instance, ports[run])} acmag=1")
+        body.append(f"ac {SWEEP}")
+        name = f"{prefix}{{$k}}_port{run}.data" if loop_codes else f"{prefix}_port{run}.data"
+        body.append(f"wrdata {name} {vectors}")
+        for instance in copies:
+            ports = layout.ports[instance.name]
+            if run < len(ports):
+                body.append(f"alter {source_name(instance, ports[run])} acmag=0")
+    if loop_codes:
+        lines.append(f"foreach k {' '.join(str(code) for code in loop_codes)}")
+        lines += ["alterparam code=$k", "reset"] + body + ["end"]
+    else:
+        lines += body
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def block_decks(layout, corner, folder, code_groups=((0, 1, 2, 3), (4, 5, 6, 7))):
+    """(folder, deck text) of the code-independent blocks and of the dacas per group of codes."""
+    background = "\n".join(instance.text() for instance in layout.background)
+    fixed = [instance for instance in layout.signal if instance.kind != "daca"]
+    dacas = [instance for instance in layout.signal if instance.kind == "daca"]
+    jobs = []
+
+    body = [supplies(), ".param code=0", "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0", background,
+            layout.buffers()]
+    for instance in fixed:
+        body += copy_lines(layout, instance)
+    runs = max(len(layout.ports[instance.name]) for instance in fixed)
+    body.append(control(layout, fixed, runs, "fixed", None))
+    jobs.append((os.path.join(folder, "blocks"), spice.deck("model blocks: followers, cmfb, passives", corner,
+                                                            "\n".join(body))))
+
+    for group in code_groups:
+        body = [supplies(), f".include {os.path.join(netlist.ROOT, 'benches', 'codes.sp')}", background,
+                layout.buffers()]
+        for instance in dacas:
+            body += copy_lines(layout, instance)
+            body.append(f".nodeset v({copy_name(instance, 'vcmc')})={{0.4}}")
+        runs = max(len(layout.ports[instance.name]) for instance in dacas)
+        body.append(control(layout, dacas, runs, "daca_code", group))
+        name = "dacas_" + "".join(str(code) for code in group)
+        jobs.append((os.path.join(folder, name), spice.deck(f"model blocks: dacas at codes {group}", corner,
+                                                            "\n".join(body))))
+    return jobs
+
+
+def read_admittances(layout, copies, folder, prefix):
+    """{instance name: (frequency, Y[f, port, port])}; Y[:, a, b] is the current into node a
+    of the instance for 1 V at node b."""
+    runs = max(len(layout.ports[instance.name]) for instance in copies)
+    tables = []
+    for run in range(runs):
+        names = [f"i({source_name(instance, node)})" for instance in copies for node in layout.ports[instance.name]]
+        tables.append(read_table(folder, f"{prefix}_port{run}.data", "frequency", complex_vectors=names))
+    frequency = tables[0]["frequency"]
+    for table in tables[1:]:
+        if len(table["frequency"]) != len(frequency) or np.any(table["frequency"] != frequency):
+            raise MeasureError(f"{folder}: the runs of {prefix} have different sweeps")
+    result = {}
+    for instance in copies:
+        ports = layout.ports[instance.name]
+        matrix = np.zeros((len(frequency), len(ports), len(ports)), dtype=complex)
+        for column in range(len(ports)):
+            for row, node in enumerate(ports):
+                # the source's current flows out of the node, so the instance takes its negative
+                matrix[:, row, column] = -tables[column][f"i({source_name(instance, node)})"]
+        result[instance.name] = (frequency, matrix)
+    return result
+
+
+def read_dc(layout, copies, folder, prefix):
+    """{instance name: current that each signal node of the instance gives out at its held level}."""
+    path = os.path.join(folder, f"{prefix}_dc.txt")
+    values = {}
+    try:
+        with open(path) as text:
+            for line in text:
+                words = line.split()
+                if len(words) == 3 and words[1] == "=":
+                    try:
+                        values[words[0].lower()] = float(words[2])
+                    except ValueError:
+                        raise MeasureError(f"{path}: not a number in '{line.strip()}'")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    result = {}
+    for instance in copies:
+        currents = []
+        for node in layout.ports[instance.name]:
+            name = f"i({source_name(instance, node)})"
+            if name not in values:
+                raise MeasureError(f"{path} has no {name}")
+            currents.append(values[name])
+        result[instance.name] = np.array(currents)
+    return result
