@@ -29,6 +29,10 @@ def source_name(instance, node):
     return f"vp_{instance.name}_{node}"
 
 
+def shift_name(instance, node):
+    return f"dv_{instance.name}_{node}"
+
+
 class Layout:
     """Instances of the filter, the nodes that carry signal and the DC level of each."""
 
@@ -104,7 +108,19 @@ def copy_lines(layout, instance):
         ]
     lines.append(instance.text(mapping))
     for node in layout.ports[instance.name]:
-        lines.append(f"{source_name(instance, node)} {copy_name(instance, node)} {layout.level(node)} dc 0 ac 0")
+        level = layout.level(node)
+        if node in netlist.regulated(instance):
+            # a node that the cell regulates finds its own level: a dc servo, far below the sweep,
+            # moves the source until the cell takes no current there
+            setpoint = copy_name(instance, node + "_set")
+            level = copy_name(instance, node + "_dc")
+            lines += [
+                f"bset_{instance.name}_{node} {setpoint} 0 v = v({layout.level(node)}) "
+                f"+ {SERVO_GAIN:g}*i({source_name(instance, node)})",
+                f"rset_{instance.name}_{node} {setpoint} {level} 1g",
+                f"cset_{instance.name}_{node} {level} 0 1",
+            ]
+        lines.append(f"{source_name(instance, node)} {copy_name(instance, node)} {level} dc 0 ac 0")
     return lines
 
 
@@ -113,7 +129,13 @@ def control(layout, copies, runs, prefix, loop_codes):
     sources = [(instance, node) for instance in copies for node in layout.ports[instance.name]]
     vectors = " ".join(f"i({source_name(instance, node)})" for instance, node in sources)
     dc_name = f"{prefix}{{$k}}_dc.txt" if loop_codes else f"{prefix}_dc.txt"
-    body = ["op", f"print {vectors} > {dc_name}"]
+    shift_vectors = " ".join(shift_name(instance, node) for instance, node in sources)
+    body = ["op"]
+    for instance, node in sources:
+        level = layout.level(node)
+        reference = "" if level == "0" else f" - v({level})"
+        body.append(f"let {shift_name(instance, node)} = v({copy_name(instance, node)}){reference}")
+    body.append(f"print {vectors} {shift_vectors} > {dc_name}")
     for run in range(runs):
         for instance in copies:
             ports = layout.ports[instance.name]
@@ -190,7 +212,7 @@ def read_admittances(layout, copies, folder, prefix):
 
 
 def read_dc(layout, copies, folder, prefix):
-    """{instance name: current that each signal node of the instance gives out at its held level}."""
+    """{instance name: (current out of each signal node of the instance, its voltage above the level)}."""
     path = os.path.join(folder, f"{prefix}_dc.txt")
     values = {}
     try:
@@ -207,10 +229,11 @@ def read_dc(layout, copies, folder, prefix):
     result = {}
     for instance in copies:
         currents = []
+        shifts = []
         for node in layout.ports[instance.name]:
-            name = f"i({source_name(instance, node)})"
-            if name not in values:
-                raise MeasureError(f"{path} has no {name}")
-            currents.append(values[name])
-        result[instance.name] = np.array(currents)
+            for name, found in ((f"i({source_name(instance, node)})", currents), (shift_name(instance, node), shifts)):
+                if name not in values:
+                    raise MeasureError(f"{path} has no {name}")
+                found.append(values[name])
+        result[instance.name] = (np.array(currents), np.array(shifts))
     return result

@@ -50,9 +50,12 @@ class Composition:
         admittances, loads = self.terms(code)
         lowest = [(ports, frequency[:1], values[:1]) for ports, frequency, values in admittances]
         lowest_loads = {pin: [(ports, values[:1]) for ports, values in entries] for pin, entries in loads.items()}
+        # norton currents of every instance at the held levels, from its current and shift there
         drive = {}
-        for name, currents in self.dc[code].items():
-            for node, current in zip(self.layout.ports[name], currents):
+        for name, (currents, shifts) in self.dc[code].items():
+            conductance = np.real(self.admittance[code][name][1][0])
+            norton = currents + conductance @ shifts
+            for node, current in zip(self.layout.ports[name], norton):
                 drive[node] = drive.get(node, 0.0) + current
         _, responses, _ = network.compose(self.layout.nodes, lowest, lowest_loads, drive=drive)
         return float(np.real(responses["lp"][0]))

@@ -35,6 +35,16 @@ PORTS = {
 }
 
 
+# a node on a sense pin is held by the cell's own regulating amplifier
+SENSE_PORTS = {"mocf": ("xs",), "mocf_inner": ("xs",), "daca": ("sp", "sn")}
+
+
+def regulated(instance):
+    """Nodes that the instance's own loop holds, where it takes no dc current in the filter."""
+    return [node for node, port in zip(instance.nodes, PORTS.get(instance.kind, ()))
+            if port in SENSE_PORTS.get(instance.kind, ())]
+
+
 class Instance:
     def __init__(self, name, nodes, kind, parameters, line):
         self.name = name
