@@ -87,7 +87,11 @@ $(BUILD)/layout/daca.gds: layout/daca.tcl
 drc lvs pex: layout netlist
 	signoff run signoff/daca.toml --only $@
 
-model datasheet:
+# the behavioural model: its known answer, the block benches and the model at the corner, the long records
+model: check-corner netlist $(BUILD)/extracted/daca.spice
+	PYTHONPATH=. $(PYTHON) -m model.records $(CORNER) $(VDD) $(TEMP) $(BUILD)/model
+
+datasheet:
 	@echo "make $@: this part of DENBI is not built yet (listed in signoff/pending)" >&2; exit 1
 
 unit: ctrl-tran reset-test

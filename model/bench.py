@@ -83,18 +83,12 @@ def model_figures(folder, parameters):
     return results
 
 
-def main():
-    began = time.time()
-    corner = spice.Corner.from_environment()
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        raise MeasureError("SIGNOFF_DIR is not a folder")
-
-    # block benches and the transistor ac, side by side
+def evaluate(corner, folder, workers=WORKERS):
+    """Block benches, composition, the model under both simulators and the transistor ac."""
     layout = blocks.Layout()
     jobs = blocks.block_decks(layout, corner, folder, CODE_GROUPS)
     jobs.append((os.path.join(folder, "ac"), transistor_deck(corner)))
-    spice.run_all(jobs, WORKERS)
+    spice.run_all(jobs, workers)
 
     composition = compose.Composition(layout, folder, CODE_GROUPS)
     parameters = compose.parameters(composition, rule_grid)
@@ -134,7 +128,16 @@ def main():
             raise MeasureError(f"{name} came out as {value}")
     if difference > AGREEMENT:
         raise MeasureError(f"icarus and verilator differ by {difference:.3g} in f0 or Q, more than rounding")
+    return figures, parameters, composition
 
+
+def main():
+    began = time.time()
+    corner = spice.Corner.from_environment()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise MeasureError("SIGNOFF_DIR is not a folder")
+    figures, _, _ = evaluate(corner, folder)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -237,3 +237,68 @@ def read_dc(layout, copies, folder, prefix):
                 found.append(values[name])
         result[instance.name] = (np.array(currents), np.array(shifts))
     return result
+
+
+def noise_deck(layout, corner, folder, code, weights, frequencies):
+    """(folder, deck) of every copy at CODE, with .noise of the weighted sum of the port currents.
+
+    weights: {(instance name, node): complex transfer to the differential LP current} at each
+    frequency. The real and imaginary parts run apart; their noise powers add, since the port
+    currents of one block are taken as correlated in phase, and blocks are independent.
+    """
+    background = "\n".join(instance.text() for instance in layout.background)
+    body = [supplies(), f".include {os.path.join(netlist.ROOT, 'benches', 'codes.sp')}",
+            f".param code={code}", background, layout.buffers()]
+    sources = []
+    for instance in layout.signal:
+        body += copy_lines(layout, instance)
+        if instance.kind == "daca":
+            body.append(f".nodeset v({copy_name(instance, 'vcmc')})={{0.4}}")
+        sources += [(instance, node) for node in layout.ports[instance.name]]
+
+    # each weight is a dc source, so that the product below is linear in the port current
+    terms = []
+    for number, (instance, node) in enumerate(sources):
+        body.append(f"vw{number} w{number} 0 dc 0")
+        terms.append(f"v(w{number})*i({source_name(instance, node)})")
+    body.append("bweighted weighted 0 v = " + " + ".join(terms))
+    # .noise needs an input source with an ac value; this one drives nothing
+    body.append("vnoiseref noiseref 0 dc 0 ac 1")
+
+    control = [".control"]
+    for point, frequency in enumerate(frequencies):
+        for part, take in ((0, np.real), (1, np.imag)):
+            for number, (instance, node) in enumerate(sources):
+                control.append(f"alter vw{number} dc = {take(weights[point][(instance.name, node)]):.9e}")
+            control.append(f"noise v(weighted) vnoiseref lin 1 {frequency:.6e} {frequency:.6e}")
+            control.append(f'echo "noise_point {point} {part} $&onoise_spectrum" >> noise_points.txt')
+            control.append("destroy all")
+    control.append(".endc")
+    body.append("\n".join(control))
+    place = os.path.join(folder, f"noise_code{code}")
+    if os.path.exists(os.path.join(place, "noise_points.txt")):
+        os.remove(os.path.join(place, "noise_points.txt"))
+    return place, spice.deck(f"model blocks: noise at code {code}", corner, "\n".join(body))
+
+
+def read_noise(folder, points):
+    """Noise power density of the weighted sum at each point, in A^2/Hz."""
+    path = os.path.join(folder, "noise_points.txt")
+    found = {}
+    try:
+        with open(path, errors="replace") as log:
+            for line in log:
+                words = line.split()
+                if len(words) == 4 and words[0] == "noise_point":
+                    try:
+                        found[(int(words[1]), int(words[2]))] = float(words[3])
+                    except ValueError:
+                        raise MeasureError(f"{path}: not a number in '{line.strip()}'")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    result = []
+    for point in range(points):
+        if (point, 0) not in found or (point, 1) not in found:
+            raise MeasureError(f"{path} has no noise at point {point}")
+        result.append(found[(point, 0)] ** 2 + found[(point, 1)] ** 2)
+    return np.array(result)

@@ -47,6 +47,24 @@ def compose(nodes, admittances, loads, drive=DRIVE):
     return frequency, responses, voltage
 
 
+def transfers(nodes, admittances, loads, name="lp"):
+    """Transfer from a current injected at each node to output NAME, per frequency."""
+    index = {node: number for number, node in enumerate(nodes)}
+    frequency = admittances[0][1]
+    matrix = np.zeros((len(frequency), len(nodes), len(nodes)), dtype=complex)
+    for ports, _, values in admittances:
+        where = [index[node] for node in ports]
+        matrix[:, np.ix_(where, where)[0], np.ix_(where, where)[1]] += values
+    readout = np.zeros((len(frequency), len(nodes)), dtype=complex)
+    plus, minus = OUTPUT_PINS[name]
+    for pin, sign in ((plus, 1.0), (minus, -1.0)):
+        for ports, values in loads[pin]:
+            where = [index[node] for node in ports]
+            readout[:, where] -= sign * values[:, 0, :]
+    result = np.linalg.solve(np.transpose(matrix, (0, 2, 1)), readout[:, :, None])[:, :, 0]
+    return frequency, {node: result[:, number] for node, number in index.items()}
+
+
 def sense(voltage, index, instances):
     # the current into the pin is the negative of what its load instances take
     total = 0
