@@ -1,10 +1,4 @@
-"""Command bench of the behavioural model at one corner.
-
-The blocks of the filter are simulated alone at the corner, composed into the filter's
-small-signal network and reduced to one biquad per code. The model runs with these
-parameters under Icarus and Verilator, its f0 and Q are read from its own response by the
-ac bench's rule, and its f0 is compared with the transistor filter's at the same corner.
-"""
+"""Command bench of the behavioural model at one corner, run by signoff as python3 -m model.bench."""
 
 import os
 import resource

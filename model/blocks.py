@@ -1,10 +1,7 @@
 """Small-signal admittance of every instance of the filter, each simulated alone at the corner.
 
-Every instance of the core and every source or load of the ac bench is copied into a block
-deck with its signal nodes renamed, so that no two instances share one. Each signal node of a
-copy is held at its DC level by a voltage source, and the k-th run excites the k-th node of
-every copy at once. The currents of the sources then give the admittance matrix of each
-instance, at the frequencies of the ac bench and down to 1 Hz for the DC terms.
+Every instance is copied into a block deck on signal nodes of its own, each held at its DC level
+by a voltage source, and the k-th run excites the k-th node of every copy at once.
 """
 
 import os

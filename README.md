@@ -77,7 +77,7 @@ On a fresh machine with the PDK under PDK_ROOT, from the project's root:
     make setup sim      # installs what the project uses, then the ac bench at tt, 1.2 V, 27 C, code 0
     make setup test     # installs, then the project's tests and signoff run on every configuration
 
-`make sim CORNER=ss VDD=1.08 TEMP=-40 CODE=5` prints f0, Q and the LP, BP and HP gains of that code and writes a picture of the three responses under build/sim/. `make mc CORNER=ss VDD=1.08 TEMP=-40` runs the ac bench over 30 fixed seeds and prints each sample and the worst. A corner name outside tt, ss, ff, sf and fs, or a code outside 0 to 7, stops with a message and simulates nothing. `make layout` draws the DACA with Magic under build/layout, and `make drc`, `make lvs` and `make pex` run signoff's layout checks on it and print their result. `make model` and `make datasheet` say that the part is not built yet and fail.
+`make sim CORNER=ss VDD=1.08 TEMP=-40 CODE=5` prints f0, Q and the LP, BP and HP gains of that code and writes a picture of the three responses under build/sim/. `make mc CORNER=ss VDD=1.08 TEMP=-40` runs the ac bench over 30 fixed seeds and prints each sample and the worst. A corner name outside tt, ss, ff, sf and fs, or a code outside 0 to 7, stops with a message and simulates nothing. `make layout` draws the DACA with Magic under build/layout, and `make drc`, `make lvs` and `make pex` run signoff's layout checks on it and print their result. `make model CORNER=tt VDD=1.2 TEMP=27` checks the behavioural model against its known answer under Icarus and Verilator, derives its parameters from block simulations at that corner and writes its THD and noise records with plots under build/model. `make datasheet` says that the part is not built yet and fails.
 
 ## Ports
 
