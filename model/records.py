@@ -68,7 +68,9 @@ def corner_files(process, vdd, temp, folder):
     with open(netlist, "w") as text:
         text.write("".join(f".include {path}\n" for path in cells))
     name = {"tt": "tt", "ss": "slow", "ff": "fast"}.get(process, process)
-    return spice.Corner(header, netlist, f"{name}_{vdd}_{temp}", float(vdd))
+    corner = spice.Corner(header, netlist, f"{name}_{vdd}_{temp}", float(vdd))
+    corner.check(temp)
+    return corner
 
 
 def known_answer(folder):

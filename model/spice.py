@@ -2,6 +2,7 @@
 
 import glob
 import os
+import re
 import subprocess
 import time
 
@@ -30,8 +31,26 @@ class Corner:
         if missing:
             raise MeasureError(f"{', '.join(missing)} not set; the model bench runs under signoff "
                                "or with these set by hand")
-        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                   os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+        corner = cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+        corner.check(os.environ.get("SIGNOFF_TEMP"))
+        return corner
+
+    def check(self, temperature=None):
+        """The header must set the corner's supply and temperature, and the cells must be subcircuits."""
+        with open(self.header) as text:
+            header = text.read().lower()
+        supply = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.MULTILINE)
+        if not supply or abs(float(supply.group(1)) - self.vdd) > 1e-9:
+            raise MeasureError(f"{self.header} does not set vdd to {self.vdd} V")
+        if temperature is not None:
+            found = re.search(r"^\.temp\s+(\S+)", header, re.MULTILINE)
+            if not found or abs(float(found.group(1)) - float(temperature)) > 1e-9:
+                raise MeasureError(f"{self.header} does not set the temperature to {temperature} C")
+        with open(self.netlist) as text:
+            cells = text.read().lower()
+        if ".subckt" not in cells and ".include" not in cells:
+            raise MeasureError(f"{self.netlist} holds no subcircuits")
 
 
 def spiceinit(folder):

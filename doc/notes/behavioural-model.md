@@ -6,7 +6,7 @@ The noise is white at the input with the code's density, from a 64-bit xorshift 
 
 ## Parameters from block simulations
 
-The model bench (`python3 -m model.bench`, bench model of signoff/denbi.toml) reads the instances of spice/denbi_core.sp, the ties of its ports in spice/denbi.sp and the source and loads of benches/fixture.sp. Every instance that touches a signal node is copied alone into a block deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the DACA is the extracted one and every passive keeps the size that the core netlist gives it. The bias cell makes the bias lines and vcm in each deck. Each signal node of a copy is held at its DC level by a voltage source (vcm, vdd/2 at the output pins, 0 V below the Rz devices), and the k-th AC run excites the k-th node of every copy at once. The source currents give each instance's admittance matrix from 1 Hz to 20 MHz, at the ac bench's 40 points a decade. The DACAs are simulated at every code.
+The model bench (`python3 -m model.bench`, bench model of signoff/denbi.toml) reads the instances of spice/denbi_core.sp, the ties of its ports in spice/denbi.sp and the source and loads of benches/fixture.sp. Every instance that touches a signal node is copied alone into a block deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the DACA is the extracted one and every passive keeps the size that the core netlist gives it. The bias cell makes the bias lines and vcm in each deck. Each signal node of a copy is held at its DC level by a voltage source (vcm, vdd/2 at the output pins, 0 V below the Rz devices), and the k-th AC run excites the k-th node of every copy at once. The source currents give each instance's admittance matrix from 1 Hz to 20 MHz, at the ac bench's 40 points a decade. The DACAs are simulated at every code. A follower's matrix holds its input impedance, its current gain to each output and each output's admittance, a DACA's the same for both halves, and a resistor string's is its two-port.
 
 The nodes that the model takes as small-signal ground are the supplies, the bias and code lines, the common-mode loops (vcmc and the CMFB integrators) and the spare outputs' dummy load, on which the two halves cancel. The CMFB is therefore represented by its sense network's load on N1 and N2.
 
