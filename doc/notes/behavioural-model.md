@@ -40,6 +40,10 @@ Each corner was run with `signoff sim signoff/denbi.toml model --corner X --samp
 
 The remainder that no block accounts for is under the 1% that the architecture sets at all three corners. At fast_hot it grows with the code, from +0.26% at code 0 to +0.52% at code 7, and its cause has not been traced. The transistor Q at fast_hot is 0.765 at code 7, against 0.767 in the model.
 
+## Planted fault
+
+The fault c2_half_area (tests/faults/c2_half_area.patch) draws the state capacitor of N2 at 40.8 um square in both halves, 2.5 pF instead of 5 pF. On a patched copy of commit 0218c2d, `signoff sim signoff/denbi.toml model` read model_q_max 1.068 at tt and 1.184 at fast_hot against 0.80, so the row fails, while model_f0 stayed at 0.094% and 0.569% because the block decks and the transistor ac see the same slip. Without the patch the row reads 0.729 at tt on the same commit. slow_cold was not run with the patch.
+
 ## What the block data account for
 
 R1, R2 and 5 pF alone put f0 at code 0 well above the transistors (design review, finding 23). Composing the same network with ideal followers and DACAs in place of their block data (unity current copies and an input conductance of 1 S) gives 126.1 kHz at code 0 at tt and 214.4 kHz at fast_hot, against 110.6 and 171.8 kHz on transistors. Ideal followers alone give 123.4 and 208.0 kHz. The followers' input impedance at X2 and X3 therefore accounts for most of the shortfall and the DACAs for the rest. These compositions were run by hand on the block data of the runs above and are not part of the bench.
