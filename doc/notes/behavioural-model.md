@@ -42,7 +42,7 @@ The remainder that no block accounts for is under the 1% that the architecture s
 
 ## Planted fault
 
-The fault c2_half_area (tests/faults/c2_half_area.patch) draws the state capacitor of N2 at 40.8 um square in both halves, 2.5 pF instead of 5 pF. On patched copies, `signoff sim signoff/denbi.toml model` read model_q_max 1.068 at tt (commit 7464bc0) and 1.184 at fast_hot (commit 0218c2d) against 0.80, so the row fails, while model_f0 stayed at 0.094% and 0.569% because the block decks and the transistor ac see the same slip. Without the patch the row reads 0.729 at tt on both commits. slow_cold was not run with the patch.
+The fault c2_half_area (tests/faults/c2_half_area.patch) draws the state capacitor of N2 at 40.8 um square in both halves, 2.5 pF instead of 5 pF. On patched copies, `signoff sim signoff/denbi.toml model` read model_q_max 1.068 at tt (commit 7464bc0) and 1.184 at fast_hot (commit 0218c2d) against 0.80, so the row fails, while model_f0 stayed at 0.094% and 0.569% because the block decks and the transistor ac see the same slip. Without the patch the row reads 0.729 at tt and 0.767 at fast_hot (commit a6714f1). slow_cold was not run with the patch.
 
 ## What the block data account for
 
