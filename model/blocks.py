@@ -5,6 +5,7 @@ by a voltage source, and the k-th run excites the k-th node of every copy at onc
 """
 
 import os
+import re
 
 import numpy as np
 
@@ -14,8 +15,14 @@ from model import netlist, spice
 
 SWEEP = "dec 40 1 20meg"
 CODES = range(8)
-# gain of the dc servo that sets each daca's removal-sink gate, in V/A
-SERVO_GAIN = 1e7
+# gains of the dc servos in V/A. the servos of the regulated nodes are bounded to a span about
+# their level, so that the solver cannot carry them far outside the supplies. a bounded servo on
+# the removal sinks' gate sent every daca operating point through gmin stepping, so that one is
+# linear, and read_dc fails a deck whose servos ended with current left in their nodes
+SERVO_GAIN = 1e8
+CONTROL_GAIN = 1e6
+SERVO_SPAN = 0.2
+LEFT_CURRENT = 20e-9
 
 
 def copy_name(instance, node):
@@ -78,6 +85,42 @@ def held_name(node):
     return f"{node}_held"
 
 
+def guesses(layout, copies):
+    """The filter's starting guesses for the inner nodes of the copies and for the background nodes.
+
+    benches/start.sp is written by scripts/guesses.py for the whole filter as xdut.xcore; the same
+    cells here start from the same points, which spares the solver most of its gmin stepping.
+    """
+    path = os.path.join(netlist.ROOT, "benches", "start.sp")
+    names = {instance.name for instance in copies + layout.background}
+    background = {node for instance in layout.background for node in instance.nodes} - set(netlist.SUPPLIES)
+    lines = []
+    values = {"half": "{vdd/2}", "0": "0"}
+    for line in netlist.logical_lines(path):
+        match = re.match(r"\.nodeset v\(xdut\.xcore\.([\w.]+)\)=(.*)$", line)
+        if not match:
+            continue
+        node, value = match.groups()
+        owner = node.split(".")[0]
+        if ("." in node and owner in names) or node in background:
+            lines.append(f".nodeset v({node})={value}")
+            values[node] = value
+
+    # the copies' own nodes start at their levels, the daca servos at the sinks' bias line
+    for instance in copies:
+        for node in layout.ports[instance.name]:
+            level = layout.levels.get(node, "vcm")
+            if level not in values:
+                continue
+            names = [copy_name(instance, node)]
+            if node in netlist.regulated(instance):
+                names += [copy_name(instance, node + "_set"), copy_name(instance, node + "_dc")]
+            lines += [f".nodeset v({name})={values[level]}" for name in names]
+        if instance.kind == "daca" and "vbn" in values:
+            lines += [f".nodeset v({copy_name(instance, name)})={values['vbn']}" for name in ("servo", "vcmc")]
+    return "\n".join(lines)
+
+
 def supplies():
     return "\n".join([
         "vdd vdd 0 {vdd}",
@@ -93,28 +136,30 @@ def copy_lines(layout, instance):
     mapping.update({node: copy_name(instance, node) for node in layout.ports[instance.name]})
     lines = []
     if instance.kind == "daca":
-        # the removal sinks' gate is servoed so that the held outputs take no dc current
+        # the removal sinks' gate is servoed so that the held outputs take no dc current. its filter
+        # has 1 Mohm, because with 1 Gohm the cell's leakage at fast_hot took 0.64 V of the servo's
+        # output and left 32 nA in each output
         control = instance.nodes[netlist.PORTS["daca"].index("vcmc")]
         mapping[control] = copy_name(instance, "vcmc")
         outputs = [instance.nodes[netlist.PORTS["daca"].index(port)] for port in ("outp", "outn")]
         currents = " + ".join(f"i({source_name(instance, node)})" for node in outputs)
         lines += [
-            f"bservo_{instance.name} {copy_name(instance, 'servo')} 0 v = v(vbn_held) + {SERVO_GAIN:g}*({currents})",
-            f"rservo_{instance.name} {copy_name(instance, 'servo')} {copy_name(instance, 'vcmc')} 1g",
+            f"bservo_{instance.name} {copy_name(instance, 'servo')} 0 v = v(vbn_held) + {CONTROL_GAIN:g}*({currents})",
+            f"rservo_{instance.name} {copy_name(instance, 'servo')} {copy_name(instance, 'vcmc')} 1meg",
             f"cservo_{instance.name} {copy_name(instance, 'vcmc')} 0 1",
         ]
     lines.append(instance.text(mapping))
     for node in layout.ports[instance.name]:
         level = layout.level(node)
         if node in netlist.regulated(instance):
-            # a node that the cell regulates finds its own level: a dc servo, far below the sweep,
+            # a node that the cell regulates finds its own level: a dc servo, filtered at 0.16 uHz,
             # moves the source until the cell takes no current there
             setpoint = copy_name(instance, node + "_set")
             level = copy_name(instance, node + "_dc")
             lines += [
                 f"bset_{instance.name}_{node} {setpoint} 0 v = v({layout.level(node)}) "
-                f"+ {SERVO_GAIN:g}*i({source_name(instance, node)})",
-                f"rset_{instance.name}_{node} {setpoint} {level} 1g",
+                f"+ {SERVO_SPAN:g}*tanh({SERVO_GAIN / SERVO_SPAN:g}*i({source_name(instance, node)}))",
+                f"rset_{instance.name}_{node} {setpoint} {level} 1meg",
                 f"cset_{instance.name}_{node} {level} 0 1",
             ]
         lines.append(f"{source_name(instance, node)} {copy_name(instance, node)} {level} dc 0 ac 0")
@@ -165,6 +210,7 @@ def block_decks(layout, corner, folder, code_groups=((0, 1, 2, 3), (4, 5, 6, 7))
             layout.buffers()]
     for instance in fixed:
         body += copy_lines(layout, instance)
+    body.append(guesses(layout, fixed))
     runs = max(len(layout.ports[instance.name]) for instance in fixed)
     body.append(control(layout, fixed, runs, "fixed", None))
     jobs.append((os.path.join(folder, "blocks"), spice.deck("model blocks: followers, cmfb, passives", corner,
@@ -175,7 +221,7 @@ def block_decks(layout, corner, folder, code_groups=((0, 1, 2, 3), (4, 5, 6, 7))
                 layout.buffers()]
         for instance in dacas:
             body += copy_lines(layout, instance)
-            body.append(f".nodeset v({copy_name(instance, 'vcmc')})={{0.4}}")
+        body.append(guesses(layout, dacas))
         runs = max(len(layout.ports[instance.name]) for instance in dacas)
         body.append(control(layout, dacas, runs, "daca_code", group))
         name = "dacas_" + "".join(str(code) for code in group)
@@ -233,6 +279,13 @@ def read_dc(layout, copies, folder, prefix):
                     raise MeasureError(f"{path} has no {name}")
                 found.append(values[name])
         result[instance.name] = (np.array(currents), np.array(shifts))
+        servoed = list(netlist.regulated(instance))
+        if instance.kind == "daca":
+            servoed += [instance.nodes[netlist.PORTS["daca"].index(port)] for port in ("outp", "outn")]
+        for node, current in zip(layout.ports[instance.name], currents):
+            if node in servoed and abs(current) > LEFT_CURRENT:
+                raise MeasureError(f"{path}: {current:.3g} A left in {instance.name} at {node}, "
+                                   "its servo did not settle")
     return result
 
 
@@ -249,9 +302,9 @@ def noise_deck(layout, corner, folder, code, weights, frequencies):
     sources = []
     for instance in layout.signal:
         body += copy_lines(layout, instance)
-        if instance.kind == "daca":
-            body.append(f".nodeset v({copy_name(instance, 'vcmc')})={{0.4}}")
         sources += [(instance, node) for node in layout.ports[instance.name]]
+
+    body.append(guesses(layout, layout.signal))
 
     # each weight is a dc source, so that the product below is linear in the port current
     terms = []

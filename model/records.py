@@ -104,9 +104,9 @@ def sweep_deck(layout, corner, folder):
     daca = next(instance for instance in layout.signal if instance.kind == "daca")
     background = "\n".join(instance.text() for instance in layout.background)
     body = [blocks.supplies(), f".include {os.path.join(ROOT, 'benches', 'codes.sp')}", f".param code={THD_CODE}",
-            background, layout.buffers(), "vsweep sweep 0 dc 0",
-            f".nodeset v({blocks.copy_name(daca, 'vcmc')})={{0.4}}"]
+            background, layout.buffers(), "vsweep sweep 0 dc 0"]
     body += blocks.copy_lines(layout, follower) + blocks.copy_lines(layout, daca)
+    body.append(blocks.guesses(layout, [follower, daca]))
 
     # the servo of a regulated node keeps its source's current at zero, so the injection enters the cell
     x = follower.nodes[0]
