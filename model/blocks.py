@@ -15,12 +15,10 @@ from model import netlist, spice
 
 SWEEP = "dec 40 1 20meg"
 CODES = range(8)
-# gains of the dc servos in V/A. the servos of the regulated nodes are bounded to a span about
-# their level, so that the solver cannot carry them far outside the supplies. a bounded servo on
-# the removal sinks' gate sent every daca operating point through gmin stepping, so that one is
-# linear, and read_dc fails a deck whose servos ended with current left in their nodes
+# gain of the dc servos of the regulated nodes in V/A, bounded to a span about their level so that
+# the solver cannot carry them far outside the supplies; read_dc fails a deck whose servos ended
+# with current left in their nodes
 SERVO_GAIN = 1e8
-CONTROL_GAIN = 1e6
 SERVO_SPAN = 0.2
 LEFT_CURRENT = 20e-9
 
@@ -116,8 +114,6 @@ def guesses(layout, copies):
             if node in netlist.regulated(instance):
                 names += [copy_name(instance, node + "_set"), copy_name(instance, node + "_dc")]
             lines += [f".nodeset v({name})={values[level]}" for name in names]
-        if instance.kind == "daca" and "vbn" in values:
-            lines += [f".nodeset v({copy_name(instance, name)})={values['vbn']}" for name in ("servo", "vcmc")]
     return "\n".join(lines)
 
 
@@ -136,18 +132,11 @@ def copy_lines(layout, instance):
     mapping.update({node: copy_name(instance, node) for node in layout.ports[instance.name]})
     lines = []
     if instance.kind == "daca":
-        # the removal sinks' gate is servoed so that the held outputs take no dc current. its filter
-        # has 1 Mohm, because with 1 Gohm the cell's leakage at fast_hot took 0.64 V of the servo's
-        # output and left 32 nA in each output
+        # the removal sinks' gate takes the sinks' bias line. a servo that nulled the outputs' dc
+        # current put it within 0.5 mV of vbn at slow_cold and fast_hot, and it sent the solver
+        # through gmin stepping or, unbounded, to a false operating point at slow_cold code 4
         control = instance.nodes[netlist.PORTS["daca"].index("vcmc")]
-        mapping[control] = copy_name(instance, "vcmc")
-        outputs = [instance.nodes[netlist.PORTS["daca"].index(port)] for port in ("outp", "outn")]
-        currents = " + ".join(f"i({source_name(instance, node)})" for node in outputs)
-        lines += [
-            f"bservo_{instance.name} {copy_name(instance, 'servo')} 0 v = v(vbn_held) + {CONTROL_GAIN:g}*({currents})",
-            f"rservo_{instance.name} {copy_name(instance, 'servo')} {copy_name(instance, 'vcmc')} 1meg",
-            f"cservo_{instance.name} {copy_name(instance, 'vcmc')} 0 1",
-        ]
+        mapping[control] = held_name("vbn")
     lines.append(instance.text(mapping))
     for node in layout.ports[instance.name]:
         level = layout.level(node)
@@ -279,9 +268,7 @@ def read_dc(layout, copies, folder, prefix):
                     raise MeasureError(f"{path} has no {name}")
                 found.append(values[name])
         result[instance.name] = (np.array(currents), np.array(shifts))
-        servoed = list(netlist.regulated(instance))
-        if instance.kind == "daca":
-            servoed += [instance.nodes[netlist.PORTS["daca"].index(port)] for port in ("outp", "outn")]
+        servoed = netlist.regulated(instance)
         for node, current in zip(layout.ports[instance.name], currents):
             if node in servoed and abs(current) > LEFT_CURRENT:
                 raise MeasureError(f"{path}: {current:.3g} A left in {instance.name} at {node}, "
