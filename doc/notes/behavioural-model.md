@@ -16,51 +16,51 @@ The offset is composed from each instance's DC current and DC shift at its held 
 
 ## Results at the corners
 
-Each corner was run with `signoff sim signoff/denbi.toml model --corner X --samples 0` on commit a6714f1 (run folders build/signoff/denbi.sim.model/spec/model/X). Transistor figures are from the ac bench in the same run, with the extracted DACA in both positions and the other cells as schematics. Model figures are from the model's own response under Icarus. Icarus and Verilator agreed to 5e-14 in f0 and Q at every corner.
+Each corner was run with `signoff sim signoff/denbi.toml model --corner X --samples 0` on commit d7b73e1 (run folders build/signoff/denbi.sim.model/spec/model/X). Transistor figures are from the ac bench in the same run, with the extracted DACA in both positions and the other cells as schematics. Model figures are from the model's own response under Icarus. Icarus and Verilator agreed to 2e-13 in f0 and Q at every corner.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| model_f0 (f0_error_pct, worst code) | 3% or less | 0.090% | 0.011% | 0.532% |
-| composition remainder (worst code) | | +0.091% | +0.012% | +0.533% |
+| model_f0 (f0_error_pct, worst code) | 3% or less | 0.089% | 0.009% | 0.530% |
+| composition remainder (worst code) | | +0.090% | +0.009% | +0.533% |
 | model_f0_ratio (own row) | 0.95 to 1.05 | 0.982 | 0.979 | 0.979 |
 | model_q_min (own row) | 0.62 or more | 0.700 | 0.693 | 0.714 |
 | model_q_max (own row) | 0.80 or less | 0.729 | 0.720 | 0.767 |
-| CPU time of the bench | | 1.7 min | 2.2 min | 1.6 min |
+| CPU time of the signoff sim | | 1.5 min | 2.8 min | 1.6 min |
 
 | code | tt transistor, model (kHz) | slow_cold transistor, model (kHz) | fast_hot transistor, model (kHz) |
 |---|---|---|---|
-| 0 | 110.62, 110.68 | 72.53, 72.54 | 171.77, 172.21 |
-| 1 | 218.81, 218.97 | 143.52, 143.53 | 338.75, 340.12 |
-| 2 | 327.19, 327.45 | 214.57, 214.58 | 505.91, 508.22 |
-| 3 | 435.62, 436.00 | 285.59, 285.62 | 673.13, 676.39 |
-| 4 | 544.00, 544.49 | 356.51, 356.51 | 840.29, 844.40 |
-| 5 | 652.26, 652.83 | 427.28, 427.32 | 1007.41, 1012.59 |
-| 6 | 760.41, 761.00 | 497.89, 497.94 | 1174.56, 1180.80 |
-| 7 | 868.46, 869.24 | 568.33, 568.37 | 1341.84, 1348.85 |
+| 0 | 110.62, 110.69 | 72.53, 72.54 | 171.77, 172.30 |
+| 1 | 218.81, 218.98 | 143.52, 143.53 | 338.75, 340.21 |
+| 2 | 327.19, 327.47 | 214.57, 214.59 | 505.91, 508.31 |
+| 3 | 435.62, 436.00 | 285.59, 285.61 | 673.13, 676.47 |
+| 4 | 544.00, 544.48 | 356.51, 356.53 | 840.29, 844.57 |
+| 5 | 652.26, 652.84 | 427.28, 427.31 | 1007.41, 1012.64 |
+| 6 | 760.41, 761.09 | 497.89, 497.92 | 1174.56, 1180.73 |
+| 7 | 868.46, 869.23 | 568.33, 568.36 | 1341.84, 1348.96 |
 
-The remainder that no block accounts for is under the 1% that the architecture sets at all three corners. At fast_hot it grows with the code, from +0.26% at code 0 to +0.52% at code 7, and its cause has not been traced. The transistor Q at fast_hot is 0.765 at code 7, against 0.767 in the model.
+The remainder that no block accounts for is under the 1% that the architecture sets at all three corners. At fast_hot it grows with the code, from +0.31% at code 0 to +0.53% at code 7, and its cause has not been traced. The transistor Q at fast_hot is 0.765 at code 7, against 0.767 in the model. The slow_cold DACA decks still pass through dynamic gmin stepping at half of their operating points, which makes that corner the slowest.
 
 ## Planted fault
 
-The fault c2_half_area (tests/faults/c2_half_area.patch) draws the state capacitor of N2 at 40.8 um square in both halves, 2.5 pF instead of 5 pF. On patched copies, `signoff sim signoff/denbi.toml model` read model_q_max 1.068 at tt (commit 7464bc0) and 1.184 at fast_hot (commit 0218c2d) against 0.80, so the row fails, while model_f0 stayed at 0.094% and 0.569% because the block decks and the transistor ac see the same slip. Without the patch the row reads 0.729 at tt and 0.767 at fast_hot (commit a6714f1). slow_cold was not run with the patch.
+The fault c2_half_area (tests/faults/c2_half_area.patch) draws the state capacitor of N2 at 40.8 um square in both halves, 2.5 pF instead of 5 pF. On patched copies, `signoff sim signoff/denbi.toml model` read model_q_max 1.068 at tt (commit d7b73e1) and 1.184 at fast_hot (commit 0218c2d) against 0.80, so the row fails, while model_f0 stayed at 0.091% and 0.569% because the block decks and the transistor ac see the same slip. Without the patch the row reads 0.729 at tt and 0.767 at fast_hot. slow_cold was not run with the patch.
 
 ## What the block data account for
 
-R1, R2 and 5 pF alone put f0 at code 0 well above the transistors (design review, finding 23). Composing the same network with ideal followers and DACAs in place of their block data (unity current copies and an input conductance of 1 S) gives 126.1 kHz at code 0 at tt and 214.4 kHz at fast_hot, against 110.6 and 171.8 kHz on transistors. Ideal followers alone give 123.4 and 208.0 kHz. The followers' input impedance at X2 and X3 therefore accounts for most of the shortfall and the DACAs for the rest. These compositions were run by hand on the block data of the runs above and are not part of the bench.
+R1, R2 and 5 pF alone put f0 at code 0 well above the transistors (design review, finding 23). Composing the same network with ideal followers and DACAs in place of their block data (unity current copies and an input conductance of 1 S) gives 126.1 kHz at code 0 at tt and 214.4 kHz at fast_hot, against 110.6 and 171.8 kHz on transistors. Ideal followers alone give 123.4 and 208.1 kHz. The followers' input impedance at X2 and X3 therefore accounts for most of the shortfall and the DACAs for the rest. These compositions were run by hand on the block data of commit d7b73e1 (make model at tt and a hand run of the bench at fast_hot) and are not part of the bench.
 
 ## Long records
 
-`make model` (default CORNER=tt, VDD=1.2, TEMP=27) first checks the known answer: with model/params_ideal.svh both simulators read f0 = A x 125 kHz x 1.010 and Q = 0.700. It then runs the model bench at the corner by hand (header from scripts/header, cells from build/netlist and build/extracted), derives the records below and writes records.json, thd.png and noise_spectrum.png under build/model/CORNER_VDD_TEMP. At tt on commit a6714f1 it took 5.6 minutes and 11 CPU-minutes.
+`make model` (default CORNER=tt, VDD=1.2, TEMP=27) first checks the known answer: with model/params_ideal.svh both simulators read f0 = A x 125 kHz x 1.010 and Q = 0.700. It then runs the model bench at the corner by hand (header from scripts/header, cells from build/netlist and build/extracted), derives the records below and writes records.json, thd.png and noise_spectrum.png under build/model/CORNER_VDD_TEMP (tt_1.2_27 by default). At tt on commit d7b73e1 it took 5.2 minutes and 8.7 CPU-minutes. A clean clone of commit fddbc2c ran it from make netlist onwards and gave the same figures as the worktree.
 
-The odd terms are fit to DC sweeps of one mocf_inner copy (its first output against the current into its X node) and of one DACA at code 3 (its differential output against a differential input current), each alone with its nodes held as in the block decks, over plus and minus 1 uA per half. At tt they are 0.0070 per uA squared for the follower and -0.00038 per uA squared for the DACA (the cubic term, for the differential current). The THD record is at gain 4, 5 settling and 5 measured periods, under both simulators.
+The odd terms are fit to DC sweeps of one mocf_inner copy (its first output against the current into its X node) and of one DACA at code 3 (its differential output against a differential input current), each alone with its nodes held as in the block decks, over plus and minus 1 uA per half. At tt they are 0.0069 per uA squared for the follower and -0.00041 per uA squared for the DACA (the cubic term, for the differential current). The THD record is at gain 4, 5 settling and 5 measured periods, under both simulators.
 
 | input, uA peak | f0/20 | f0/10 | f0/5 | f0/2 |
 |---|---|---|---|---|
-| 0.5 | -81.5 dB | -75.3 dB | -69.2 dB | -67.0 dB |
-| 1.0 | -72.4 dB | -66.2 dB | -60.1 dB | -57.9 dB |
-| 2.0 | -60.1 dB | -53.9 dB | -48.7 dB | -48.4 dB |
+| 0.5 | -81.6 dB | -75.4 dB | -69.3 dB | -67.1 dB |
+| 1.0 | -72.5 dB | -66.3 dB | -60.3 dB | -58.0 dB |
+| 2.0 | -60.2 dB | -54.0 dB | -48.8 dB | -48.4 dB |
 
-At 1 uA and f0/10 the model gives -66.2 dB, against -65.3 dB on transistors in the thd row of the README's CI run. Only the static current terms of the followers and the DACA are in the model. The state nodes' voltage-dependent loads and any difference between the copies of one follower are left out.
+At 1 uA and f0/10 the model gives -66.3 dB, against -65.3 dB on transistors in the thd row of the README's CI run. Only the static current terms of the followers and the DACA are in the model. The state nodes' voltage-dependent loads and any difference between the copies of one follower are left out.
 
 The input-referred noise comes from .noise of every copy in a deck with all instances at the code. Each run takes the noise of the sum of the port currents weighted by their complex transfer to the LP output, the real and imaginary weights in two runs, at 13 frequencies from 1 kHz to 1 MHz. This keeps the correlation between the outputs of one follower, and assumes it is in phase. The model takes the white density that gives the same LP noise from 1 kHz to 1 MHz, so the flicker rise below about 30 kHz is spread over the band.
 
@@ -78,3 +78,5 @@ These are estimates from .noise, like the noise bench's 47.0 dB on transistors a
 The first block decks held every copy's nodes against the bias cell's own vcm, and every copy's test current flowed into vcm. The source's 1 Mohm read 31.5 uS instead of 1 uS. Each bias line, code line and vcm that several copies share is now taken from a buffer, so that the copies see no other copy's test current.
 
 With every signal node held at vcm, each follower's regulating loop was held away from its own offset, and 0.25 uA (mocf_inner) to 0.43 uA (mocf) flowed into each held X node at fast_hot. The same current then ran in every output copy, whose class-A current is 1 uA, and the composed f0 read 1.97% below the transistors at fast_hot (0.22% at tt). The nodes that a cell regulates through its sense pin (X of every follower, the DACA inputs) now find their own level through a DC servo far below the sweep, and the remainder at fast_hot fell to +0.53%.
+
+A servo on each DACA's removal-sink gate, which nulled the DC current of its held outputs, was tried as well. Through a 1 Gohm filter the cell's leakage at fast_hot took 0.64 V of its output and left 32 nA in each output. Through 1 Mohm it set the gate within 0.5 mV of vbn, but unbounded it reached a false operating point at slow_cold code 4 (the gate at -9.8 V and 5.3 uA in the outputs), which the bench's check of the servoed nodes caught, and bounded it sent every DACA operating point through gmin stepping. The gate now takes vbn. The f0 figures moved by less than 0.01% between these versions.
