@@ -1,6 +1,6 @@
 # Behavioural model
 
-The behavioural model (model/denbi_model.sv) is the signal-flow biquad of two states, bp and lp, with bp' = w1 (in - bp - lp) and lp' = w2 bp, w1 = w0/Q and w2 = w0 Q. It takes one update per clock edge by the trapezoidal rule, which is the bilinear transform of the continuous biquad, so the only error of the time step is the frequency warping (below 0.001% at f0 of code 7 with the 2 ns step). f0, Q, gain, offset and the input-referred noise density of each code come from `include "denbi_params.svh"`, which the model bench writes for its corner. model/params_ideal.svh holds the signal-flow equations alone.
+The behavioural model (model/denbi_model.sv) is the signal-flow biquad of two states, bp and lp, with bp' = w1 (in - bp - lp) and lp' = w2 bp, w1 = w0/Q and w2 = w0 Q. It takes one update per clock edge by the trapezoidal rule, which is the bilinear transform of the continuous biquad, so the only error of the time step is the frequency warping (below 0.003% at f0 of code 7 at fast_hot with the 2 ns step). f0, Q, gain, offset and the input-referred noise density of each code come from `include "denbi_params.svh"`. The model bench writes it for its corner with the noise density at zero, since its f0 check does not use noise, and make model writes it with the composed densities. model/params_ideal.svh holds the signal-flow equations alone.
 
 The noise is white at the input with the code's density, from a 64-bit xorshift generator and the Box-Muller transform, so Icarus and Verilator give the same samples for the same SEED. The static odd terms of a follower copy and of a DACA (module parameters, zero by default) act on every follower output and on every integrator input, taken from the last state because they are small. The model runs unchanged under `iverilog -g2012` and `verilator --binary`.
 
@@ -79,4 +79,4 @@ The first block decks held every copy's nodes against the bias cell's own vcm, a
 
 With every signal node held at vcm, each follower's regulating loop was held away from its own offset, and 0.25 uA (mocf_inner) to 0.43 uA (mocf) flowed into each held X node at fast_hot. The same current then ran in every output copy, whose class-A current is 1 uA, and the composed f0 read 1.97% below the transistors at fast_hot (0.22% at tt). The nodes that a cell regulates through its sense pin (X of every follower, the DACA inputs) now find their own level through a DC servo far below the sweep, and the remainder at fast_hot fell to +0.53%.
 
-A servo on each DACA's removal-sink gate, which nulled the DC current of its held outputs, was tried as well. Through a 1 Gohm filter the cell's leakage at fast_hot took 0.64 V of its output and left 32 nA in each output. Through 1 Mohm it set the gate within 0.5 mV of vbn, but unbounded it reached a false operating point at slow_cold code 4 (the gate at -9.8 V and 5.3 uA in the outputs), which the bench's check of the servoed nodes caught, and bounded it sent every DACA operating point through gmin stepping. The gate now takes vbn. The f0 figures moved by less than 0.01% between these versions.
+A servo on each DACA's removal-sink gate, which nulled the DC current of its held outputs, was tried as well. Through a 1 Gohm filter the cell's leakage at fast_hot took 0.64 V of its output and left 32 nA in each output. Through 1 Mohm it set the gate within 0.5 mV of vbn, but unbounded it reached a false operating point at slow_cold code 4 (the gate at -9.8 V and 5.3 uA in the outputs), which the bench's check of the servoed nodes caught, and bounded as first committed it sent every DACA operating point at fast_hot through gmin stepping. The gate now takes vbn. The f0 figures moved by less than 0.01% between these versions.
