@@ -5,7 +5,6 @@ import numpy as np
 from measure.ac import Response
 from measure.reader import MeasureError
 
-from model import netlist
 
 # the ac bench drives 0.5 uA into inp and out of inn, and reads each output per 1 uA
 DRIVE = {"inp": 0.5, "inn": -0.5}

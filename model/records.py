@@ -21,7 +21,7 @@ from measure.reader import MeasureError, read_table
 from model import bench, blocks, compose, network, simulators, spice
 from model.netlist import ROOT
 
-PROCESSES = {"tt": "tt", "ss": "slow", "ff": "fast", "sf": "sf", "fs": "fs"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 THD_CODE = 3
 NOISE_CODE = 7
 THD_AMPLITUDES = (0.1e-6, 0.2e-6, 0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6)
@@ -67,8 +67,7 @@ def corner_files(process, vdd, temp, folder):
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as text:
         text.write("".join(f".include {path}\n" for path in cells))
-    name = {"tt": "tt", "ss": "slow", "ff": "fast"}.get(process, process)
-    corner = spice.Corner(header, netlist, f"{name}_{vdd}_{temp}", float(vdd))
+    corner = spice.Corner(header, netlist, f"{process}_{vdd}_{temp}", float(vdd))
     corner.check(temp)
     return corner
 
@@ -269,7 +268,7 @@ def spectrum(record, tone):
             "snr_db": 10 * np.log10(signal / noise)}
 
 
-def plots(folder, corner, thd, noise, record, parameters):
+def plots(folder, corner, thd, noise, record):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -343,7 +342,7 @@ def main():
                                       named[f"model_f0_code{THD_CODE}_khz"] * 1e3, terms)
     record, tone, noise_difference = noise_record(os.path.join(folder, "noise"), parameters_file,
                                                   named[f"model_f0_code{NOISE_CODE}_khz"] * 1e3)
-    plots(folder, corner.name, thd, noise, record, parameters)
+    plots(folder, corner.name, thd, noise, record)
 
     # transistor figures stay in the bench's own output, never among the model's records
     entries = [(name, value, "") for name, value in figures if not name.startswith("transistor_")]
