@@ -109,10 +109,10 @@ model: check-corner netlist $(BUILD)/extracted/daca.spice
 $(BUILD)/signoff/denbi/report.json:
 	$(MAKE) signoff
 
-$(BUILD)/model/records.json:
-	$(MAKE) model
+$(BUILD)/model/tt_1.2_27/records.json:
+	$(MAKE) model CORNER=tt VDD=1.2 TEMP=27
 
-datasheet: $(BUILD)/signoff/denbi/report.json $(BUILD)/model/records.json
+datasheet: $(BUILD)/signoff/denbi/report.json $(BUILD)/model/tt_1.2_27/records.json
 	PYTHONPATH=. $(PYTHON) scripts/datasheet.py $(BUILD) doc
 
 unit: ctrl-tran rtl-test
@@ -128,7 +128,7 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: unit signoff
+test: unit signoff model datasheet
 
 clean:
 	rm -rf $(BUILD)

@@ -13,7 +13,8 @@ from measure.reader import MeasureError
 from model import blocks, compose, simulators, spice
 from model.netlist import ROOT
 
-WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+# one ngspice run at a time by default, since signoff runs the corners side by side
+WORKERS = int(os.environ.get("MODEL_WORKERS", "1"))
 CODE_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
 # the ac bench's sweep, on which the model's response is read
 SWEEP = np.logspace(2, np.log10(20e6), int(round(40 * np.log10(20e6 / 100))) + 1)

@@ -3,7 +3,7 @@
 usage: python3 scripts/datasheet.py [BUILD] [DOC]
 
 Every figure is read from build/signoff (report.json, spec/values.csv and the
-run folders) and build/model/records.json. A missing or unreadable input stops
+run folders) and the records of make model at tt (build/model/tt_1.2_27). A missing or unreadable input stops
 the script with a message and writes nothing.
 """
 
@@ -25,6 +25,11 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 CODES = range(8)
 TEMPLATE = "doc/datasheet.in.md"
 WINDOW_MARGIN_V = 0.25
+# make model's default corner, the one whose records the datasheet shows
+MODEL_CORNER = "tt_1.2_27"
+MODEL_PICTURES = {"thd.png": "datasheet_model_thd.png", "noise_spectrum.png": "datasheet_model_noise.png"}
+THD_AMPLITUDES = ("0.1", "0.2", "0.5", "1", "1.5", "2")
+THD_DIVISORS = (20, 10, 5, 2)
 
 # where each bench's figures come from
 SOURCES = {
@@ -123,7 +128,12 @@ class Run:
         self.daca_rows = read_rows("signoff/daca.toml")
         self.items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
         self.daca_items = {item["name"]: item for item in self.daca_report["checks"]["spec"]["items"]}
-        self.records = read_json(os.path.join(build, "model", "records.json"))
+        self.model_folder = os.path.join(build, "model", MODEL_CORNER)
+        records = read_json(os.path.join(self.model_folder, "records.json"))
+        try:
+            self.model = {figure["name"]: figure["value"] for figure in records["figures"]}
+        except (KeyError, TypeError) as error:
+            raise DatasheetError(f"{self.model_folder}/records.json is not a list of figures: {error}")
         commit_file = os.path.join(self.signoff, "commit.txt")
         try:
             with open(commit_file) as handle:
@@ -348,13 +358,28 @@ def offset_choice(run):
             f"{abs(gain1) * 1.13:.3f} uA, which would leave almost none of the margin.")
 
 
+def model_figure(run, name):
+    if name not in run.model:
+        raise DatasheetError(f"the model's records have no {name}")
+    return run.model[name]
+
+
 def thd(run):
-    lines = []
     figures = [need(run.post("thd", corner), "thd_db", f"thd at {corner}") for corner in CORNERS]
-    lines.append("Transistors, 1 uA peak differential at f0/10 of each corner's own f0 at gain 4 (thd row): "
-                 + ", ".join(f"{value:.1f} dB at {corner}" for corner, value in zip(CORNERS, figures)) + ".")
+    lines = ["Transistors, 1 uA peak differential at f0/10 of each corner's own f0 at gain 4 (thd row): "
+             + ", ".join(f"{value:.1f} dB at {corner}" for corner, value in zip(CORNERS, figures)) + ".", ""]
+    lines.append("The model carries the sweep over amplitude and tone frequency at gain 4 at tt (make model), "
+                 "with odd terms fitted to dc sweeps of a follower and a DACA. It holds only these static "
+                 "terms, so it is a guide to the trend rather than a bound.")
     lines.append("")
-    lines.append(model_section(run, "thd"))
+    lines.append("| input (uA peak) | " + " | ".join(f"f0/{divisor} (dB)" for divisor in THD_DIVISORS) + " |")
+    lines.append("|---|" + "---|" * len(THD_DIVISORS))
+    for amplitude in THD_AMPLITUDES:
+        values = [model_figure(run, f"model_thd_gain4_{amplitude}ua_f0_over_{divisor}_db")
+                  for divisor in THD_DIVISORS]
+        lines.append(f"| {amplitude} | " + " | ".join(f"{value:.1f}" for value in values) + " |")
+    lines.append("")
+    lines.append("![THD of the model against input amplitude](datasheet_model_thd.png)")
     return "\n".join(lines)
 
 
@@ -362,34 +387,26 @@ def noise(run):
     figures = [need(run.post("noise", corner), "snr_db", f"noise at {corner}") for corner in CORNERS]
     lines = ["The SNR of LP at gain 8 for a 1 uA peak input over 1 kHz to 1 MHz is an estimate from .noise "
              "of the transistors: " + ", ".join(f"{value:.1f} dB at {corner}" for corner, value in zip(CORNERS, figures))
-             + ", against the stretch goal of 55 dB (missed)."]
+             + ", against the stretch goal of 55 dB (missed).", ""]
+    densities = [model_figure(run, f"model_noise_code{code}_pa_per_rthz") for code in CODES]
+    lines.append(f"The model takes an input-referred white noise density for each code from .noise of the blocks "
+                 f"composed through the filter's network at tt: {densities[0]:.2f} pA/√Hz at code 0 falling to "
+                 f"{densities[7]:.2f} pA/√Hz at code 7. The composition gives an SNR of "
+                 f"{model_figure(run, 'composed_snr_gain8_db'):.1f} dB at gain 8, and a seeded noise record of the "
+                 f"model gives {model_figure(run, 'model_snr_gain8_db'):.1f} dB "
+                 f"({model_figure(run, 'model_lp_noise_gain8_na'):.2f} nA rms at LP). The model's noise is white, "
+                 f"so below about 50 kHz its spectrum lies under the composed .noise, whose flicker part it leaves out.")
     lines.append("")
-    lines.append(model_section(run, "noise"))
-    return "\n".join(lines)
-
-
-def model_section(run, kind):
-    records = [record for record in run.records.get("records", []) if record.get("kind") == kind]
-    if not records:
-        raise DatasheetError(f"build/model/records.json has no {kind} record")
-    lines = []
-    for record in records:
-        lines.append(f"- {record['text']} (model, {record['corner']})")
-        for picture in record.get("pictures", []):
-            source = os.path.join(run.build, "model", picture)
-            if not os.path.exists(source):
-                raise DatasheetError(f"{source} is missing")
+    lines.append("![LP output noise of the model at gain 8](datasheet_model_noise.png)")
     return "\n".join(lines)
 
 
 def copy_model_pictures(run, doc):
-    names = []
-    for record in run.records.get("records", []):
-        for picture in record.get("pictures", []):
-            target = f"datasheet_model_{picture}"
-            shutil.copyfile(os.path.join(run.build, "model", picture), os.path.join(doc, target))
-            names.append((record["kind"], target))
-    return names
+    for source, target in MODEL_PICTURES.items():
+        path = os.path.join(run.model_folder, source)
+        if not os.path.exists(path):
+            raise DatasheetError(f"{path} is missing (make model writes it)")
+        shutil.copyfile(path, os.path.join(doc, target))
 
 
 def mismatch(run, doc):
@@ -461,15 +478,23 @@ def layout(run):
 
 
 def model_text(run):
-    lines = []
-    for corner in CORNERS:
-        found = cell(run.values.get("model_f0", []), corner)
-        if found:
-            lines.append(f"- model_f0 at {corner}: {found} % (limit 3 %)")
-    if not lines:
-        lines.append("- model_f0 has no figure in this run")
+    lines = ["The model (model/denbi_model.sv) is a real-number state-space biquad that runs under Icarus and "
+             "Verilator with equal results. Its f0, Q and gain for each code come from block simulations at "
+             "the same corner (every instance of the core alone, composed on the core's wiring), never from the "
+             "filter's own response, and the model bench reads its f0 by the ac rule against the transistors' "
+             "at every corner.", "",
+             "| figure | limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for name, limit in (("model_f0", "3 % or less"), ("model_f0_ratio", "0.95 to 1.05"),
+                        ("model_q_min", "0.62 or more"), ("model_q_max", "0.80 or less")):
+        values = run.values.get(name, [])
+        lines.append(f"| {name} | {limit} | " + " | ".join(cell(values, corner) or "not run"
+                                                         for corner in CORNERS) + " |")
     lines.append("")
-    lines.append(model_section(run, "model"))
+    lines.append(f"At tt the model reads f0 {model_figure(run, 'model_f0_code0_khz'):.1f} kHz at code 0 and "
+                 f"{model_figure(run, 'model_f0_code7_khz'):.1f} kHz at code 7 (make model). The same network "
+                 f"with ideal followers and DACAs puts code 0 near 126 kHz, so the followers' input impedance and "
+                 f"the DACAs' own response account for the 12% by which the transistors fall below the ideal "
+                 f"equations (note on the behavioural model).")
     return "\n".join(lines)
 
 
@@ -506,7 +531,7 @@ def main(build="build", doc="doc"):
         text = handle.read()
     plot_responses(run, doc)
     plot_f0_q(table, doc)
-    pictures = copy_model_pictures(run, doc)
+    copy_model_pictures(run, doc)
     parts = {
         "run": run_text(run),
         "characteristics": characteristics(run),
@@ -525,8 +550,6 @@ def main(build="build", doc="doc"):
         "model": model_text(run),
         "open": open_rows(run),
     }
-    for kind, picture in pictures:
-        parts[kind] = parts.get(kind, "") + f"\n\n![{kind} record of the model]({picture})"
     for name, value in parts.items():
         marker = "{{" + name + "}}"
         if marker not in text:
