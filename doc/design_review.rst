@@ -125,8 +125,8 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
    * - 17
      - Untrimmed absolute f0 does not cover 125 kHz to 1 MHz at every corner.
      - medium
-     - No change in this circuit. The datasheet will give the range at each corner, and calibration is left to later work as the specification allows.
-     - ac at every corner (f0 of every code is printed); f0_abs (stretch)
+     - No change in this circuit. The datasheet gives the untrimmed range at each corner: f0 at code 0 is 110.6, 72.5 and 171.8 kHz and at code 7 868.5, 568.3 and 1341.8 kHz at tt, slow_cold and fast_hot (clean-clone CI run of b2bffaf, extracted DACA). Calibration is left to later work as the specification allows, and needs a code range beyond 1 to 8.
+     - ac at every corner (f0 of every code is printed); the datasheet's absolute f0 table (make datasheet); f0_abs (stretch)
    * - 18
      - The xschem cells have no wires and cannot be read as circuits.
      - low
@@ -155,8 +155,8 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
    * - 23
      - R1, R2 and 5 pF alone predict f0 7% to 18% above the transistors.
      - high
-     - Not built yet. The behavioural model and its bench are planned with the block data that the finding names.
-     - pending (model_f0)
+     - The model bench simulates every instance of the core alone at the corner (the followers with their input impedance, gains and output admittances, the DACAs at every code, the state-node networks with Rz on vrz, the cmfb sense strings, R1 and R2 as two-ports, the source and loads), composes them on the core's wiring and reads f0 and Q by the ac rule. The same network with ideal followers and DACAs gives 126.1 kHz at code 0 at tt against 110.6 kHz on transistors, so the followers' input impedance and the DACAs account for the shortfall (note on the behavioural model). model_f0 reads 0.09%, 0.01% and 0.53% at tt, slow_cold and fast_hot, and the remainder that no block accounts for is at most +0.53% (fast_hot, code 7, cause not traced), in the clean-clone CI run of b2bffaf.
+     - model_f0 at every corner; own rows model_f0_ratio, model_q_min and model_q_max; the planted fault c2_half_area, caught by model_q_max
    * - 24
      - The worst of 30 samples reaches near 3 sigma, and the Q mismatch term left out the damping copy and the loss returns.
      - medium

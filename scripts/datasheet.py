@@ -211,8 +211,6 @@ def characteristics(run):
                 cells[index] = f"{number(value, 4)} at {where.split(' ', 1)[1]}"
             label = name if config == "denbi" else f"{name} (DACA configuration)"
             source = source_of(row)
-            if config == "daca":
-                source = "schematic DACA"
             lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {source} | "
                          f"{status_of(item, row, found)} |")
     return "\n".join(lines)
@@ -519,7 +517,7 @@ def open_rows(run):
 
 
 def run_text(run):
-    return (f"The figures come from the signoff run of commit {run.commit} (signoff verdict SIGNOFF "
+    return (f"The figures come from the signoff run (make signoff) of commit {run.commit} (signoff verdict SIGNOFF "
             f"{run.report['verdict']} for the filter and SIGNOFF {run.daca_report['verdict']} for the DACA), read "
             f"from its report and run folders, and from the model's records of make model.")
 

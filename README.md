@@ -25,7 +25,7 @@ The filter is the two-DACA signal-flow-graph biquad of L. Langhammer and J. Jera
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit d2ff1d6 (signoff run on signoff/denbi.toml and signoff/daca.toml), read from its report and run folders. Every row is simulated with the DACA extracted from its layout (capacitance only) in both positions and the other cells as schematics, so "extracted" below means the extracted DACA in a schematic filter. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs). Every analysis of that run found its operating point without a transient fallback. A later clean-clone run of 73b3ff1, which changed only documents and the structure of scripts/guesses.py, gave the same figures. A row is pending when it is unmet, has no figure or is not built, and signoff/pending gives each reason.
+The figures below come from the clean-clone run of `.ci/run` on commit b2bffaf (signoff run on signoff/denbi.toml and signoff/daca.toml, then make model and make datasheet), read from its report and run folders. Every transistor row is simulated with the DACA extracted from its layout (capacitance only) in both positions and the other cells as schematics, so "extracted" below means the extracted DACA in a schematic filter. Model rows come from the behavioural model, whose parameters the model bench derives from block simulations at the same corner. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs). The filter's configuration ended SIGNOFF PASS in that run and the DACA's SIGNOFF OPEN, on its one pending row. doc/datasheet.md holds every row with the responses, the model's records and the design choices.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit d2ff1d6 (
 | thd | -40 dB or less | -65.3 dB | -59.9 dB | -63.2 dB | met, extracted |
 | thd_headroom (own row) | -40 dB or less | | -50.3 dB | | met, extracted |
 | offset_gain1 (3 sigma, 30 samples) | 0.3 uA or less | 0.261 uA | | | met, extracted |
-| offset_gain8 (3 sigma, 30 samples) | 0.3 uA or less | 0.228 uA | | | met, extracted |
+| offset_gain8 (3 sigma, 30 samples) | 0.3 uA or less | 0.229 uA | | | met, extracted |
 | power | 1.5 mW or less | 1.109 mW | | | met, extracted |
 | function_tt | 1.0 dB or less | 0.58 dB | | | met, extracted |
 | cmfb_pm | 45 deg or more | 87.5 deg | 91.5 deg | 80.2 deg | met, extracted |
@@ -50,15 +50,19 @@ The figures below come from the clean-clone run of `.ci/run` on commit d2ff1d6 (
 | startup | 50 us or less | 25.5 us | 19.5 us | 13.4 us | met, extracted |
 | daca_gain_ratio_drawn (own row) | 0.95 to 1.05 | 0.991 | 0.996 | 0.967 | met, extracted |
 | daca_gain_ratio (DACA configuration) | 0.95 to 1.05 | met on the schematic | | | pending (tool) |
-| model_f0 | 3% or less | | | | pending, not built |
-| logic_bench | 0 failures | | | | pending, not built |
-| flow_slack, flow_violations | 0 ns or more, 0 | | | | pending, not built |
+| model_f0 | 3% or less | 0.09% | 0.01% | 0.53% | met, model against extracted |
+| model_f0_ratio (own row) | 0.95 to 1.05 | 0.982 | 0.979 | 0.979 | met, model |
+| model_q_min, model_q_max (own rows) | 0.62 to 0.80 | 0.700 to 0.729 | 0.693 to 0.720 | 0.714 to 0.767 | met, model |
+| logic_bench | 0 failures | 0 | | | met, RTL |
+| logic_reset | 0 unknowns | 0 | | | met, RTL |
+| flow_slack (slow and fast, 5% derate) | 0 ns or more | 0.237 ns | | | met, routed logic |
+| flow_violations | 0 | 0 | | | met, routed logic |
 | f0_abs (stretch) | 112.5 to 137.5 kHz | 110.6 kHz | | | missed |
 | snr (stretch, estimate from .noise) | 55 dB or more | 47.0 dB | 47.6 dB | 46.9 dB | missed |
 
-BP at f0/100 rose from about -27 dB to -24 dB with the 10 Mohm sense strings, which load the state nodes more than the 20 Mohm ones did (note on the CMFB sense pole); it is printed, not a row. `make mc` at tt (30 seeds, the extracted DACA, outside CI) is given in the note on the operating point.
+The Monte Carlo and offset figures moved by less than 0.001 from the earlier run of d2ff1d6, because the redrawn schematics list their devices in another order and the fixed seeds then fall on other devices. The four planted faults each fail their item in the same run: the swapped code bits of DACA1 fail f0_ratio, the half-size N2 capacitor fails model_q_max (the model takes C2 from the core), the dropped load strobe fails logic_bench, and a DACA unit wired to the wrong bit fails the DACA's LVS. `make mc` at tt (30 seeds, the extracted DACA, outside CI) is given in the note on the operating point.
 
-The drawn DACA passes DRC, LVS and extraction (`make drc`, `make lvs`, `make pex`), and its planted layout fault fails LVS as it must (SIGNOFF OPEN on signoff/daca.toml in the same run, open only for daca_gain_ratio on the layout).
+The drawn DACA passes DRC, LVS and extraction (`make drc`, `make lvs`, `make pex`).
 
 ![DACA layout](doc/daca_layout.png)
 
@@ -68,14 +72,14 @@ The picture shows the three responses at code 7 at tt, from `make sim CODE=7` on
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help` describes it). It judges every row above from the project's own benches and is never edited or wrapped here. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN at best, and DENBI is not signed off.
+The project needs the `signoff` command of this machine (`signoff help` describes it). It judges every row above from the project's own benches and is never edited or wrapped here. Its last line is the verdict, and only SIGNOFF PASS is signed off. The filter's configuration (signoff/denbi.toml) is signed off in the run above. The DACA's configuration (signoff/daca.toml) stays SIGNOFF OPEN while its row daca_gain_ratio stands in signoff/pending, so DENBI as a whole is not signed off.
 
 ## Getting started
 
 On a fresh machine with the PDK under PDK_ROOT, from the project's root:
 
     make setup sim      # installs what the project uses, then the ac bench at tt, 1.2 V, 27 C, code 0
-    make setup test     # installs, then the project's tests and signoff run on every configuration
+    make setup test     # installs, then the unit tests, signoff run on every configuration, make model and make datasheet
 
 `make sim CORNER=ss VDD=1.08 TEMP=-40 CODE=5` prints f0, Q and the LP, BP and HP gains of that code and writes a picture of the three responses under build/sim/. `make mc CORNER=ss VDD=1.08 TEMP=-40` runs the ac bench over 30 fixed seeds and prints each sample and the worst. A corner name outside tt, ss, ff, sf and fs, or a code outside 0 to 7, stops with a message and simulates nothing. `make layout` draws the DACA with Magic under build/layout, and `make drc`, `make lvs` and `make pex` run signoff's layout checks on it and print their result. `make model CORNER=tt VDD=1.2 TEMP=27` checks the behavioural model against its known answer under Icarus and Verilator, derives its parameters from block simulations at that corner and writes its THD and noise records with plots under build/model. `make flow` places and routes denbi_ctrl with the stock OpenROAD flow under build/flow and prints its worst slack at the slow and fast corners and its count of routing violations. `make datasheet` writes doc/datasheet.md and its pictures from the last signoff run and the model's records, and runs either first when it is missing.
 
