@@ -131,7 +131,7 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
      - The xschem cells have no wires and cannot be read as circuits.
      - low
      - The five xschem cells are drawn with wires, supplies at the top and bottom and stacks in columns. The DACA places a switched unit (daca_unit) seven times per half and a steering cell (daca_steer) once per code bit, so it has 237 symbols instead of about 800. Device names, sizes and net names are unchanged (note on the drawn schematics).
-     - scripts/compare_schematics.py against the cells before the redraw (netgen matches uniquely for all five cells on the kit's LVS netlists, with equal sorted device lines); signoff's LVS of the drawn DACA against its new schematic; ac and daca at tt with the same figures before and after
+     - scripts/compare_schematics.py against the cells before the redraw (netgen matches uniquely for all five cells on the kit's LVS netlists, with equal sorted device lines); signoff's LVS of the drawn DACA against its new schematic, which also passes in the clean-clone CI run of b2bffaf; ac and daca at tt with the same figures before and after
    * - 19
      - The project's table gave a stale figure for the thd_headroom case.
      - low
