@@ -18,7 +18,6 @@ import tomllib
 
 import numpy as np
 
-from measure.ac import Response
 from measure.reader import MeasureError, read_table
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -216,6 +215,13 @@ def characteristics(run):
     return "\n".join(lines)
 
 
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
 def responses(run, corner):
     folder = run.run_folder("ac", corner)
     result = {}
@@ -230,9 +236,7 @@ def responses(run, corner):
 
 
 def plot_responses(run, doc):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     data = responses(run, "tt")
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True)
@@ -278,9 +282,7 @@ def f0_q_table(table):
 
 
 def plot_f0_q(table, doc):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     codes = list(CODES)
@@ -320,7 +322,7 @@ def f0_range(table):
     return "\n".join(lines)
 
 
-def swing(table, run):
+def swing(table):
     lines = ["| corner | vdd (V) | N1 per side (mV) | N2 per side (mV) | vcm (V) | lowest level (V) | "
              "highest level (V) | headroom below (mV) | headroom above (mV) |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -416,9 +418,7 @@ def mismatch(run, doc):
     offset1 = max((value for where, value in run.values.get("offset_gain1", [])), key=abs)
     offset8 = max((value for where, value in run.values.get("offset_gain8", [])), key=abs)
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 2.8))
     left.hist(ratio, bins=12, color="tab:blue")
@@ -543,7 +543,7 @@ def main(build="build", doc="doc"):
         "mismatch": mismatch(run, doc),
         "power": power(run),
         "layout": layout(run),
-        "swing": swing(table, run),
+        "swing": swing(table),
         "offset_choice": offset_choice(run),
         "model": model_text(run),
         "open": open_rows(run),
