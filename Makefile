@@ -4,11 +4,19 @@ SHELL := /bin/bash
 CELLS := mocf mocf_inner daca cmfb bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
-PYTHON ?= python3
+
+# the project's python packages live in a virtual environment under build, so that a system python that
+# refuses pip installs still serves; its bin goes first on PATH for the recipes and for signoff's post steps
+VENV := $(abspath $(BUILD))/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
 
 CORNER ?= tt
 VDD ?= 1.2
 TEMP ?= 27
+# iverilog and other tools read TEMP from the environment as their folder for temporary files, so the
+# temperature that users give as TEMP is kept from the recipes
+unexport TEMP
 CODE ?= 0
 SEEDS ?= $(shell seq 1 30)
 PROCESSES := tt ss ff sf fs
@@ -21,11 +29,15 @@ all: netlist rtl layout
 # system packages, then the python packages that the project imports
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch findutils coreutils
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch findutils coreutils python3 python3-venv
 	$(MAKE) deps
 
-deps:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
@@ -71,6 +83,8 @@ ctrl-tran: $(BUILD)/rtl/denbi_ctrl.spice
 check-corner:
 	@case " $(PROCESSES) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER): ihp-sg13g2 has the process corners $(PROCESSES)" >&2; exit 2 ;; esac
 	@case "$(CODE)" in [0-7]) ;; *) echo "CODE=$(CODE): the code is 0 to 7" >&2; exit 2 ;; esac
+	@echo "$(TEMP)" | grep -Eqx -- '-?[0-9]+(\.[0-9]+)?' || { echo "TEMP=$(TEMP): the temperature in C, a number" >&2; exit 2; }
+	@echo "$(VDD)" | grep -Eqx -- '[0-9]+(\.[0-9]+)?' || { echo "VDD=$(VDD): the supply in V, a number" >&2; exit 2; }
 
 # sim and mc simulate the drawn daca extracted, as signoff does, so that the starting guesses fit it
 $(BUILD)/extracted/daca.spice: $(BUILD)/layout/daca.gds
@@ -128,7 +142,10 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: unit signoff model datasheet
+# make model is run with the corner given as users give it, TEMP included
+test: unit signoff
+	$(MAKE) model CORNER=tt VDD=1.2 TEMP=27
+	$(MAKE) datasheet
 
 clean:
 	rm -rf $(BUILD)
