@@ -22,7 +22,7 @@ SEEDS ?= $(shell seq 1 30)
 PROCESSES := tt ss ff sf fs
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all setup deps netlist rtl rtl-test ctrl-tran flow sim mc test unit signoff layout drc lvs pex model datasheet clean check-corner
+.PHONY: all setup deps netlist rtl rtl-test ctrl-tran flow sim mc grid guesses test unit signoff layout drc lvs pex model datasheet clean check-corner
 
 all: netlist rtl layout
 
@@ -99,6 +99,15 @@ mc: check-corner netlist $(BUILD)/extracted/daca.spice
 	printf '%s\n' $(SEEDS) | xargs -P $${JOBS:-4} -I{} sh -c \
 	  'EXTRACTED=daca scripts/run benches/ac.sp $(BUILD)/mc/$(CORNER)_$(VDD)_$(TEMP)/seed{} $(CORNER) $(VDD) $(TEMP) {}' || true
 	PYTHONPATH=. $(PYTHON) scripts/mc_report.py $(BUILD)/mc/$(CORNER)_$(VDD)_$(TEMP) $(SEEDS)
+
+# the ac bench at codes 0 and 7 over every process corner, supply and temperature of the ranges;
+# writes build/grid/table.md and fails when a combination is missed
+grid: netlist $(BUILD)/extracted/daca.spice
+	PYTHONPATH=. $(PYTHON) scripts/grid.py --jobs $${JOBS:-2}
+
+# the benches' starting guesses, rewritten after a change to a cell or to the core
+guesses: netlist $(BUILD)/extracted/daca.spice
+	PYTHONPATH=. $(PYTHON) scripts/guesses.py --jobs $${JOBS:-2}
 
 # the drawn daca; magic reads no terminal, so a script error ends the run with no gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -9,6 +9,9 @@ iinp half inp dc 0 ac 0.5u
 iinn half inn dc 0 ac 0.5u 180
 
 .control
+* the starting guesses follow the corner's temperature
+alterparam temp_c=$temp
+reset
 set wr_vecnames
 set wr_singlescale
 

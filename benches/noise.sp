@@ -13,6 +13,9 @@ iinn half inn dc 0 ac 0.5u 180
 hlp lp_current 0 poly(2) vslpp vslpn 0 1 -1
 
 .control
+* the starting guesses follow the corner's temperature
+alterparam temp_c=$temp
+reset
 set wr_vecnames
 set wr_singlescale
 

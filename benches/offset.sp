@@ -10,6 +10,9 @@ iinp half inp 0
 iinn half inn 0
 
 .control
+* the starting guesses follow the corner's temperature
+alterparam temp_c=$temp
+reset
 * taken from a settled transient, since an operating point may hide a fallback
 alterparam code=0
 reset

@@ -21,6 +21,9 @@ iinp half inp 0
 iinn half inn 0
 
 .control
+* the starting guesses follow the corner's temperature
+alterparam temp_c=$temp
+reset
 tran 100n 60u
 let supply_power = -i(vdd)*v(vdd)
 meas tran power_avg avg supply_power from=40u to=60u

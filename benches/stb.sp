@@ -29,6 +29,9 @@ iinp half inp 0
 iinn half inn 0
 
 .control
+* the starting guesses follow the corner's temperature
+alterparam temp_c=$temp
+reset
 set wr_vecnames
 set wr_singlescale
 foreach code 0 7

@@ -16,6 +16,9 @@ vsetting_offset setting_offset 0 {input_offset}
 vsetting_drop setting_drop 0 {vcm_drop}
 
 .control
+* the starting guesses follow the corner's temperature
+alterparam temp_c=$temp
+reset
 set wr_vecnames
 set wr_singlescale
 

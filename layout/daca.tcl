@@ -284,6 +284,12 @@ for {set c 0} {$c <= $last} {incr c} {
     via via1 $dx $dy
     rise $dx $dy $bar
     fill metal2 [expr {$dx - 0.1}] [expr {$bar - 0.1}] [expr {$x + 0.66}] [expr {$bar + 0.1}]
+    # the units of one bit are interchangeable, so their drains are named here as in the schematic;
+    # otherwise the extraction names them by position and no starting guess can reach them
+    if {$unit ne "i"} {
+        box {*}[fmt [expr {$dx - 0.05}] [expr {$bar - 0.05}] [expr {$dx + 0.05}] [expr {$bar + 0.05}]]
+        label pu$unit$half c metal2
+    }
     device $cascode sg13_lv_pmos $pcas_w $cas_l 1 bottom [expr {$x - 1.0}] $pcas_y
     drop $cascode G [lindex $gates 0]
     drop $cascode D $out
@@ -346,6 +352,11 @@ for {set c 0} {$c <= $last} {incr c} {
         via via1 $sx $sy
         rise $sx $sy $top
         via via1 $sx $top
+    }
+    if {$unit ne "i"} {
+        lassign [lindex [points $cascode S $top] 0] sx
+        box {*}[fmt [expr {$sx - 0.05}] [expr {$top - 0.05}] [expr {$sx + 0.05}] [expr {$top + 0.05}]]
+        label nu$unit$half c metal2
     }
 }
 

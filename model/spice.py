@@ -52,6 +52,14 @@ class Corner:
         if ".subckt" not in cells and ".include" not in cells:
             raise MeasureError(f"{self.netlist} holds no subcircuits")
 
+    def temperature(self):
+        """The temperature that the header sets, in C."""
+        with open(self.header) as text:
+            found = re.search(r"^\.temp\s+(\S+)", text.read().lower(), re.MULTILINE)
+        if not found:
+            raise MeasureError(f"{self.header} sets no temperature")
+        return float(found.group(1))
+
 
 def spiceinit(folder):
     osdi = sorted(glob.glob(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -66,7 +74,9 @@ def spiceinit(folder):
 
 
 def deck(title, corner, body):
-    return "\n".join([f"* {title}", f".include {corner.header}", f".include {corner.netlist}", body, ".end", ""])
+    # the filter's starting guesses follow the temperature through temp_c
+    return "\n".join([f"* {title}", f".include {corner.header}", f".include {corner.netlist}",
+                      f".param temp_c={corner.temperature():g}", body, ".end", ""])
 
 
 def start(folder, text, minutes=15):

@@ -1,45 +1,54 @@
-"""Write the filter benches' starting guesses from supply-ramp transients and operating points.
+"""Write the filter benches' starting guesses as smooth functions of supply and temperature.
 
-For each corner that the configuration's rows run at (tt, slow_cold, fast_hot,
-and fast_hot at 1.08 V) benches/ramp.sp ramps the supply with the reference on
-at every code and keeps the last point, and an operating point is solved from
-it, with the drawn cells extracted as signoff simulates them. (A point solved
-from the neighbouring code's point needed gmin stepping and at times fell back
-to a transient, since the code lines differ.) Every node of the core gets a .nodeset that picks its
-settled value by the process (the kit's NMOS oxide factor, which the corner
-libraries set), by the code and, between the two fast_hot supplies, by vdd, so
-that a run at any of those corners and codes starts at its own settled point and
-the solver needs no continuation. The nodes that the code drives (the DACA
-switches' gates) get none: benches/codes.sp gives the code lines their values,
-and the switches follow them. The guesses only start the solver: a sample
-under mismatch still solves its own circuit. Nodes inside kit models get none;
-a deck simulating a cell from its schematic warns of, and ignores, the guesses
-for the extracted cell's inner nodes.
+For every process corner of the kit, every supply of the range (1.08, 1.2 and
+1.32 V) and every code, an operating point is solved at 27 C and carried by
+continuation (two dc sweeps of the temperature) to -40 C and 85 C, with the
+drawn cells extracted as signoff simulates them. The operating point at 27 C
+starts from the committed guesses; where it falls back to a transient, a
+supply ramp gives the starting point instead.
+
+Each node of the core then gets one .nodeset whose value is a least-squares
+fit over those points: per process corner (told by the kit's NMOS and PMOS
+oxide factors, which the corner libraries set) a level for each code, plus
+terms in (vdd - 1.2), (temp_c - 27), (temp_c - 27)^2 and their cross product
+that all codes share. temp_c is a parameter of the guess files, 27 by
+default; every deck that includes them sets it from the corner's temperature
+(alterparam temp_c=$temp, then reset) before its first analysis, since a
+.nodeset cannot read the temperature itself. The nodes that the code drives
+(the DACA switches' gates) get no guess: benches/codes.sp sets the code lines,
+and the switches follow them. Only nets that the schematic and the extracted
+cells share get a guess, so that a deck runs on either view. The guesses only
+start the solver: a sample under mismatch still solves its own circuit.
 """
 
 import argparse
+import itertools
 import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-# (name, process, vdd, temp): every corner and supply that a row of signoff/denbi.toml runs at
-CORNERS = [("tt", "tt", 1.2, 27), ("slow_cold", "ss", 1.08, -40), ("fast_hot", "ff", 1.32, 85),
-           ("fast_hot_1.08", "ff", 1.08, 85)]
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+SUPPLIES = [1.08, 1.2, 1.32]
 CODES = list(range(8))
+NOMINAL_VDD = 1.2
+NOMINAL_TEMP = 27.0
+# temperature sweeps from 27 C, each by continuation from its neighbour
+SWEEPS = {"cold": (27, -40, -16.75), "hot": (27, 85, 14.5)}
 PREFIX = "xdut.xcore."
 # the drawn cells, simulated extracted as signoff does (build/extracted, from signoff extract)
-EXTRACTED = "daca"
-# the kit's corner libraries set this NMOS oxide factor to 1.04 at ss, 0.96 at ff and 1.00 at tt
-PROCESS_PARAM = "sg13g2_lv_nmos_toxo"
-# values that differ by less than this between codes share one guess
+EXTRACTED = ["daca"]
+# the kit's corner libraries set these oxide factors (NMOS, PMOS) for each process corner
+OXIDE = {"tt": (1.00, 1.00), "ss": (1.04, 1.04), "ff": (0.96, 0.96), "sf": (1.02, 0.98), "fs": (0.98, 1.02)}
+# values that differ by less than this between codes share one level
 SAME_V = 0.0005
-# nodes that move by more than this between codes are set by the code lines (the DACA switches' gates)
-# and get no guess: benches/codes.sp sets the code lines themselves, so a circuit whose switches
-# decode the code otherwise (a planted wiring slip) is not started at the wrong switch states
+# nodes that move by more than this between codes are set by the code lines and get no guess
 CODE_DRIVEN_V = 0.3
+# a fit that misses a point by more than this is reported
+FIT_WARNING_V = 0.01
 # hierarchy of the core in each kind of bench
 TARGETS = {
     "benches/start.sp": "xdut.xcore.",
@@ -80,118 +89,200 @@ def voltages(names, point):
             if kind == "voltage" and name.startswith("v(") and "#" not in name}
 
 
-def last_point(path):
-    """{node: voltage} at the last point of an ascii raw file."""
-    names, points = read_raw(path)
-    return voltages(names, points[-1])
-
-
-def simulate(text, corner, folder):
-    """Write the deck text into folder and run it at the corner through scripts/run, drawn cells extracted."""
-    _, process, vdd, temp = corner
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, "deck.sp")
-    with open(deck, "w") as copy:
-        copy.write(text)
-    subprocess.run([os.path.join(ROOT, "scripts", "run"), deck, folder, process, str(vdd), str(temp)],
-                   check=True, cwd=ROOT, env=dict(os.environ, EXTRACTED=EXTRACTED))
-
-
-def ramp(corner, code, folder, reuse=False):
-    """Last point of a supply ramp at this corner and code."""
-    raw = os.path.join(folder, "ramp_end.raw")
-    if not (reuse and os.path.exists(raw)):
-        with open(os.path.join(ROOT, "benches", "ramp.sp")) as source:
-            text = source.read().replace(".param supply_start=0", f".param supply_start=0 code={code}")
-        simulate(text, corner, folder)
-    return last_point(raw)
-
-
-def operating_point(corner, code, start, folder):
-    """Operating point at this corner and code, solved from the node voltages in start."""
-    with open(os.path.join(ROOT, "benches", "ramp.sp")) as source:
-        head = source.read().split(".control", 1)[0]
-    head = head.replace(".param supply_start=0", f".param supply_start=1 code={code}")
-    nodesets = "".join(f".nodeset v({node})={value:.6f}\n" for node, value in start.items()
-                       if node.startswith(PREFIX) and not kit_internal(node))
-    simulate(head + nodesets + ".control\nset filetype=ascii\nop\nwrite op.raw\n.endc\n.end\n", corner, folder)
-    with open(os.path.join(folder, "run.log")) as log:
-        if "Transient op" in log.read():
-            sys.exit(f"guesses: the operating point in {folder} fell back to a transient")
-    return single_point(os.path.join(folder, "op.raw"))
-
-
-def single_point(path):
-    """{node: voltage} of an ascii raw file of one point, as 'write' leaves it after 'op'."""
-    names, points = read_raw(path)
-    if len(points) != 1:
-        sys.exit(f"guesses: {path} holds {len(points)} points, not one")
-    return voltages(names, points[0])
-
-
 def kit_internal(name):
     """True for a node inside a kit model (its parts start with nsg13 or nr below the instance)."""
     parts = name.split(".")
     return any(part.startswith(("nsg13", "nr")) for part in parts[1:])
 
 
-def select(values):
-    """A numparam expression that picks one of the eight code values by the deck's code."""
-    if max(values) - min(values) < SAME_V:
-        return f"{sum(values) / len(values):.4f}"
-    text = f"{values[-1]:.4f}"
-    for code in range(len(values) - 2, -1, -1):
-        text = f"(code<{code + 0.5}?{values[code]:.4f}:{text})"
+def simulate(text, process, vdd, folder):
+    """Write the deck text into folder and run it at 27 C through scripts/run, drawn cells extracted."""
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "deck.sp")
+    with open(deck, "w") as copy:
+        copy.write(text)
+    result = subprocess.run([os.path.join(ROOT, "scripts", "run"), deck, folder, process, str(vdd), str(NOMINAL_TEMP)],
+                            cwd=ROOT, env=dict(os.environ, EXTRACTED=" ".join(EXTRACTED)))
+    with open(os.path.join(folder, "run.log"), errors="replace") as log:
+        fell_back = "Transient op started" in log.read()
+    return result.returncode == 0 and not fell_back
+
+
+def circuit(code, supply_start):
+    """The filter as benches/ramp.sp holds it, before its control section."""
+    with open(os.path.join(ROOT, "benches", "ramp.sp")) as source:
+        head = source.read().split(".control", 1)[0]
+    return head.replace(".param supply_start=0", f".param supply_start={supply_start} code={code}")
+
+
+def sweep_control():
+    lines = [".control", "set filetype=ascii"]
+    for name, (start, stop, step) in SWEEPS.items():
+        lines += [f"dc temp {start} {stop} {step}", f"write {name}.raw"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def solve(process, vdd, code, folder, reuse=False):
+    """{temperature: {node: voltage}} at this process, supply and code, over the temperature sweeps."""
+    if reuse and all(os.path.exists(os.path.join(folder, f"{name}.raw")) for name in SWEEPS):
+        return read_sweeps(folder)
+    text = circuit(code, 1) + ".include benches/start.sp\n" + sweep_control()
+    if not simulate(text, process, vdd, folder):
+        # a supply ramp to start from, where the committed guesses do not carry
+        ramp = circuit(code, 0) + ".control\nset filetype=ascii\ntran 50n 400u 399u\nwrite ramp_end.raw\n.endc\n.end\n"
+        if not simulate(ramp, process, vdd, os.path.join(folder, "ramp")):
+            sys.exit(f"guesses: the supply ramp in {folder}/ramp failed")
+        names, points = read_raw(os.path.join(folder, "ramp", "ramp_end.raw"))
+        nodesets = "".join(f".nodeset v({node})={value:.6f}\n" for node, value in voltages(names, points[-1]).items()
+                           if node.startswith(PREFIX) and not kit_internal(node))
+        if not simulate(circuit(code, 1) + nodesets + sweep_control(), process, vdd, folder):
+            sys.exit(f"guesses: the operating point in {folder} was not found from the supply ramp either")
+    return read_sweeps(folder)
+
+
+def read_sweeps(folder):
+    points = {}
+    for name in SWEEPS:
+        names, rows = read_raw(os.path.join(folder, f"{name}.raw"))
+        for row in rows:
+            points[round(row[0], 3)] = voltages(names, row)
+    return points
+
+
+def extracted_only():
+    """Core nodes inside an extracted cell that its schematic lacks, as instance.net."""
+    instances = {}
+    with open(os.path.join(ROOT, "spice", "denbi_core.sp")) as core:
+        for line in core:
+            words = line.split()
+            if words and words[0].startswith("x") and words[-1] in EXTRACTED:
+                instances[words[0]] = words[-1]
+    names = set()
+    for instance, cell in instances.items():
+        schematic = subckt_nets(os.path.join(ROOT, "build", "netlist", f"{cell}.spice"), cell)
+        extracted = subckt_nets(os.path.join(ROOT, "build", "extracted", f"{cell}.spice"), cell)
+        names |= {f"{instance}.{net}" for net in extracted - schematic}
+    return names
+
+
+def subckt_nets(path, cell):
+    """Every net named in the subcircuit cell of a flat netlist file, in lower case."""
+    nets = set()
+    inside = False
+    with open(path) as netlist:
+        lines = [line.rstrip("\n") for line in netlist]
+    logical = []
+    for line in lines:
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    for line in logical:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == cell
+            nets |= set(words[2:]) if inside else set()
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0][0] in "rc":
+            nets |= set(words[1:3])
+        elif inside and words[0][0] == "m":
+            nets |= set(words[1:5])
+        elif inside and words[0][0] == "x":
+            nets |= {word for word in words[1:] if "=" not in word}
+    return nets
+
+
+def fit(node, data):
+    """Per process: a level per code and the shared supply and temperature terms; the worst miss."""
+    result = {}
+    worst = 0.0
+    for process in PROCESSES:
+        rows, targets = [], []
+        for (corner, vdd, code), points in data.items():
+            if corner != process:
+                continue
+            for temp, values in points.items():
+                dv, dt = vdd - NOMINAL_VDD, temp - NOMINAL_TEMP
+                rows.append([1.0 if code == other else 0.0 for other in CODES] + [dv, dt, dt * dt, dv * dt])
+                targets.append(values[PREFIX + node])
+        matrix, targets = np.array(rows), np.array(targets)
+        coefficients = np.linalg.lstsq(matrix, targets, rcond=None)[0]
+        worst = max(worst, float(np.max(np.abs(matrix @ coefficients - targets))))
+        result[process] = coefficients
+    return result, worst
+
+
+def level(levels):
+    """A numparam expression that picks one of the eight code levels by the deck's code."""
+    if max(levels) - min(levels) < SAME_V:
+        return f"{np.mean(levels):.5f}"
+    text = f"{levels[-1]:.5f}"
+    for code in range(len(levels) - 2, -1, -1):
+        text = f"(code<{code + 0.5}?{levels[code]:.5f}:{text})"
     return text
 
 
-def guess(node, points):
-    """The .nodeset expression of one node: by process, then code, with the fast_hot supply slope."""
-    def at(corner, code):
-        return points[(corner, code)][PREFIX + node]
-    slope = [(at("fast_hot", code) - at("fast_hot_1.08", code)) / (1.32 - 1.08) for code in CODES]
-    tt = select([at("tt", code) for code in CODES])
-    ss = select([at("slow_cold", code) for code in CODES])
-    ff = select([at("fast_hot_1.08", code) for code in CODES])
-    per_volt = select(slope)
-    return (f"{PROCESS_PARAM}>1.03?({ss})+({per_volt})*(vdd-1.08):"
-            f"({PROCESS_PARAM}<0.97?({ff})+({per_volt})*(vdd-1.08):({tt})+({per_volt})*(vdd-1.2))")
+def expression(coefficients):
+    """The .nodeset value of one node: by process corner, then code, supply and temperature."""
+    def corner(values):
+        dv, dt, dt2, dvdt = values[len(CODES):]
+        return (f"{level(values[:len(CODES)])}+({dv:.5f})*(vdd-{NOMINAL_VDD})+({dt:.4e})*(temp_c-{NOMINAL_TEMP:g})"
+                f"+({dt2:.4e})*(temp_c-{NOMINAL_TEMP:g})*(temp_c-{NOMINAL_TEMP:g})"
+                f"+({dvdt:.4e})*(vdd-{NOMINAL_VDD})*(temp_c-{NOMINAL_TEMP:g})")
+    nmos, pmos = "sg13g2_lv_nmos_toxo", "sg13g2_lv_pmos_toxo"
+    return (f"{nmos}>1.03?{corner(coefficients['ss'])}:({nmos}<0.97?{corner(coefficients['ff'])}:"
+            f"({pmos}<0.99?{corner(coefficients['sf'])}:({pmos}>1.01?{corner(coefficients['fs'])}:"
+            f"{corner(coefficients['tt'])})))")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--build", default=os.path.join(ROOT, "build", "guesses"))
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--reuse", action="store_true", help="read the ramps already in the build folder")
+    parser.add_argument("--reuse", action="store_true", help="read the sweeps already in the build folder")
     arguments = parser.parse_args()
 
-    subprocess.run(["signoff", "extract", "signoff/denbi.toml", EXTRACTED], check=True, cwd=ROOT)
-    runs = [(corner, code) for corner in CORNERS for code in CODES]
+    subprocess.run(["signoff", "extract", "signoff/denbi.toml"] + EXTRACTED, check=True, cwd=ROOT)
+    runs = list(itertools.product(PROCESSES, SUPPLIES, CODES))
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        ends = pool.map(lambda job: ramp(*job, os.path.join(
-            arguments.build, f"{job[0][0]}_code{job[1]}"), arguments.reuse), runs)
-        solved = pool.map(lambda job, end: operating_point(*job, end, os.path.join(
-            arguments.build, f"{job[0][0]}_op{job[1]}")), runs, list(ends))
-        points = {(corner[0], code): point for (corner, code), point in zip(runs, solved)}
+        solved = list(pool.map(lambda run: solve(*run, os.path.join(arguments.build, "{}_{}_code{}".format(*run)),
+                                                   arguments.reuse),
+                               runs))
+    data = dict(zip(runs, solved))
 
-    def code_spread(node, corner):
-        values = [points[(corner[0], code)][PREFIX + node] for code in CODES]
-        return max(values) - min(values)
-
-    common = set.intersection(*(set(point) for point in points.values()))
+    common = set.intersection(*(set(values) for points in solved for values in points.values()))
     nodes = sorted(name[len(PREFIX):] for name in common if name.startswith(PREFIX) and not kit_internal(name))
-    driven = {node for node in nodes if max(code_spread(node, corner) for corner in CORNERS) > CODE_DRIVEN_V}
+    own = extracted_only()
+    nodes = [node for node in nodes if node not in own]
+    driven = set()
+    for node in nodes:
+        for process, vdd in itertools.product(PROCESSES, SUPPLIES):
+            levels = [data[(process, vdd, code)][NOMINAL_TEMP][PREFIX + node] for code in CODES]
+            if max(levels) - min(levels) > CODE_DRIVEN_V:
+                driven.add(node)
     nodes = [node for node in nodes if node not in driven]
+
+    expressions = {}
+    for node in nodes:
+        coefficients, worst = fit(node, data)
+        if worst > FIT_WARNING_V:
+            print(f"guesses: the fit of {node} misses a point by {worst * 1e3:.1f} mV")
+        expressions[node] = expression(coefficients)
     for path, prefix in TARGETS.items():
         lines = [f"* starting guesses for the core as {prefix or 'the top level'}, generated by scripts/guesses.py "
-                 "(do not edit) from operating points at tt, slow_cold, fast_hot and fast_hot at 1.08 V, codes 0 to 7;",
-                 "* regenerate after a change to a cell or to the core"]
-        for node in nodes:
-            lines.append(f".nodeset v({prefix}{node})={{{guess(node, points)}}}")
+                 "(do not edit) from operating points over every process corner, 1.08 to 1.32 V and -40 to 85 C, "
+                 "codes 0 to 7; regenerate after a change to a cell or to the core",
+                 "* temp_c follows the corner: alterparam temp_c=$temp, then reset, before the first analysis",
+                 f".param temp_c={NOMINAL_TEMP:g}"]
+        lines += [f".nodeset v({prefix}{node})={{{expressions[node]}}}" for node in nodes]
         with open(os.path.join(ROOT, path), "w") as output:
             output.write("\n".join(lines) + "\n")
-    print(f"guesses: {len(nodes)} core nodes at {len(runs)} operating points ({len(driven)} nodes that the code "
-          f"drives left out), written to {', '.join(TARGETS)}")
+    print(f"guesses: {len(nodes)} core nodes from {len(runs)} operating points at 27 C and their temperature sweeps "
+          f"({len(driven)} nodes that the code drives and {len(own)} nets of extracted cells alone left out), "
+          f"written to {', '.join(TARGETS)}")
 
 
 if __name__ == "__main__":
