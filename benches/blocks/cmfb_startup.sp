@@ -1,14 +1,14 @@
 cmfb start-up from a 10 us supply ramp with the reference on
-.include $ROOT/benches/blocks/cmfb_plant.inc
+.include benches/blocks/cmfb_plant.inc
 
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xn1code0 vdd 0 loopcode0 rcm=51.4k rz=7k
-xn1code7 vdd 0 loopcode7 rcm=4.29k rz=7k
-xn2code0 vdd 0 loopcode0 rcm=154k rz=5k rzl=186e-6 ciw=113e-6
-xn2code7 vdd 0 loopcode7 rcm=42.9k rz=5k rzl=186e-6 ciw=113e-6
+xn1_c0 vdd 0 loopcode0 rcml=34.68u leadw=8.2u rzl=218u ciw=74.3u
+xn1_c7 vdd 0 loopcode7 rcml=2.79u leadw=8.2u rzl=218u ciw=74.3u
+xn2_c0 vdd 0 loopcode0 rcml=104.26u leadw=13u rzl=186u ciw=113u
+xn2_c7 vdd 0 loopcode7 rcml=28.88u leadw=13u rzl=186u ciw=113u
 
 .control
-set loops = ( n1code0 n1code7 n2code0 n2code7 )
+set loops = ( n1_c0 n1_c7 n2_c0 n2_c7 )
 tran 20n 150u uic
 foreach name $loops
   let cm_error = abs((v(x{$name}.np)+v(x{$name}.nn))/2-v(x{$name}.vcm))
