@@ -642,3 +642,72 @@ class MismatchTest(FolderTest):
         self.write_both()
         os.remove(os.path.join(self.folder, "mismatch_code7.data"))
         self.assertFails("mismatch", "mismatch_code7.data")
+
+
+class LinesTest(FolderTest):
+    ramp_end = 10e-6
+    time = np.arange(0, 100e-6, 10e-9)
+    targets = {"vbn": 0.35, "vbnc": 0.44, "vbp": 0.65, "vbpc": 0.59, "vcm": 0.6, "vrz": 0.55}
+
+    def decay(self, tau, start):
+        return start * np.exp(-np.clip(self.time - self.ramp_end, 0, None) / tau)
+
+    def write(self, lines, targets=None, drop=None):
+        columns = [(name, lines[name]) for name in self.targets if name != drop]
+        write_data(os.path.join(self.folder, "bias_lines.data"), ("time", self.time), columns)
+        values = {"ramp_end_s": self.ramp_end}
+        values.update({f"target_{name}_v": value for name, value in (targets or self.targets).items()})
+        write_log(self.folder, values)
+
+    def settled_lines(self):
+        return {name: np.full_like(self.time, value) for name, value in self.targets.items()}
+
+    def test_known_settling_in_both_orders(self):
+        # vbn starts 20% high and vcm 30% low, so they enter the 1% band at tau ln 20 and tau ln 30
+        for vbn_tau, vcm_tau in ((3e-6, 1e-6), (1e-6, 3e-6)):
+            lines = self.settled_lines()
+            lines["vbn"] = self.targets["vbn"] * (1 + self.decay(vbn_tau, 0.2))
+            lines["vcm"] = self.targets["vcm"] * (1 - self.decay(vcm_tau, 0.3))
+            self.write(lines)
+            figures = self.measured("lines")
+            self.assertAlmostEqual(figures["vbn_settle_us"], vbn_tau * math.log(20) * 1e6, delta=0.01)
+            self.assertAlmostEqual(figures["vcm_settle_us"], vcm_tau * math.log(30) * 1e6, delta=0.01)
+            expected = max(vbn_tau * math.log(20), vcm_tau * math.log(30))
+            self.assertAlmostEqual(figures["settle_us"], expected * 1e6, delta=0.01)
+            self.assertEqual(figures["vrz_settle_us"], 0)
+
+    def test_band_is_relative_to_each_target(self):
+        # 5 mV is within 1% of vbp (6.5 mV) and outside it for vbn (3.5 mV)
+        lines = self.settled_lines()
+        glitch = (self.time > 29.9999e-6) & (self.time < 31.0001e-6)
+        for name in ("vbn", "vbp"):
+            lines[name] = lines[name] + np.where(glitch, 0.005, 0)
+        self.write(lines)
+        figures = self.measured("lines")
+        self.assertEqual(figures["vbp_settle_us"], 0)
+        # the last glitch sample is at 31 us, and 5 mV falls to the 3.5 mV edge 3 ns later
+        self.assertAlmostEqual(figures["vbn_settle_us"], 31.003 - 10, delta=0.0005)
+        self.assertAlmostEqual(figures["settle_us"], figures["vbn_settle_us"], delta=1e-9)
+
+    def test_end_away_from_the_operating_point(self):
+        # 0.2% off at the end is inside the band but not the settled circuit
+        lines = self.settled_lines()
+        lines["vbpc"] = lines["vbpc"] * 1.002
+        self.write(lines)
+        self.assertFails("lines", "vbpc ends 0.20%")
+
+    def test_missing_line(self):
+        self.write(self.settled_lines(), drop="vrz")
+        self.assertFails("lines", "vrz")
+
+    def test_missing_target(self):
+        targets = dict(self.targets)
+        del targets["vbnc"]
+        self.write(self.settled_lines(), targets=targets)
+        self.assertFails("lines", "target_vbnc_v")
+
+    def test_operating_point_fell_back(self):
+        self.write(self.settled_lines())
+        with open(os.path.join(self.folder, "run.log"), "a") as log:
+            log.write("Transient op started\n")
+        self.assertFails("lines", "fell back")

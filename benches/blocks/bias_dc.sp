@@ -1,17 +1,12 @@
 bias lines at the operating point
+.include benches/blocks/bias_load.inc
 vdd vdd 0 {vdd}
 iref vdd ref 10u
 rref vdd ref 10meg
 vcell vdd vddcell 0
 xbias ref vcm vbn vbnc vbp vbpc vrz vddcell 0 bias
 
-* gate load of the whole filter on each line
-cbn vbn 0 50p
-cbnc vbnc 0 7p
-cbp vbp 0 2p
-cbpc vbpc 0 1p
-ccm vcm 0 2p
-crz vrz 0 1p
+xload vcm vbn vbnc vbp vbpc vrz vdd 0 filterload
 
 * unit probes: a sink unit and a mirror unit with their cascodes, and a 1.5 uA sink, all with drains at vdd/2
 vsinkunit sinkout 0 {vdd/2}

@@ -1,50 +1,29 @@
 bias start-up from a 10 us supply ramp with the reference on
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-iref vdd ref 10u
-rref vdd ref 10meg
-vcell vdd vddcell 0
-xbias ref vcm vbn vbnc vbp vbpc vrz vddcell 0 bias
+.include benches/blocks/bias_load.inc
 
-cbn vbn 0 50p
-cbnc vbnc 0 7p
-cbp vbp 0 2p
-cbpc vbpc 0 1p
-ccm vcm 0 2p
-crz vrz 0 1p
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+iref vdd iref 10u
+rref vdd iref 10meg
+vcell vdd vddcell 0
+xbias iref vcm vbn vbnc vbp vbpc vrz vddcell 0 bias
+xload vcm vbn vbnc vbp vbpc vrz vdd 0 filterload
 
 .control
+set wr_vecnames
+set wr_singlescale
+
 * the operating point at the full supply is the target of the ramp
 op
-set op_run = $curplot
-let target_vbn = v(vbn)
-let target_vbnc = v(vbnc)
-let target_vbp = v(vbp)
-let target_vbpc = v(vbpc)
-let target_vcm = v(vcm)
-let target_vrz = v(vrz)
-let target_supply = i(vcell)
-tran 20n 80u uic
+let supply_ua = 1e6*i(vcell)
+print supply_ua
 foreach line vbn vbnc vbp vbpc vcm vrz
-  let target = {$op_run}.target_{$line}
-  let line_error = abs(v({$line})-target)/target
-  let points = length(line_error)
-  let settled = 0
-  meas tran settled when line_error=0.01 fall=last
-  * counted from the end of the ramp
-  let bias_settle_us = 1e6*(settled-10u)
-  if bias_settle_us lt 0
-    let bias_settle_us = 0
-  end
-  if line_error[points-1] gt 0.01
-    let bias_settle_us = 70
-  end
-  let bias_startup_error_mv = 1e3*abs(v({$line})[points-1]-target)
-  echo $line
-  print bias_settle_us bias_startup_error_mv
+  let target_{$line}_v = v({$line})
+  print target_{$line}_v
 end
-let supply = i(vcell)
-let points = length(supply)
-let bias_startup_supply_ratio = supply[points-1]/{$op_run}.target_supply
-print bias_startup_supply_ratio
+
+let ramp_end_s = 10u
+print ramp_end_s
+tran 20n 100u uic
+wrdata bias_lines.data vbn vbnc vbp vbpc vcm vrz
 .endc
 .end
