@@ -2,7 +2,7 @@
 
 Figures here are from simulations of the schematic, in the runs named beside them.
 
-DENBI architecture (Blocks, cmfb) put the pole of the distributed sense resistance near 120 kHz. The rhigh model gives 20 to 46 kHz over the corners (block bench cmfb_loop), so a loop crossing at 20 kHz would have lost about 45 degrees. The integrator's zero is made with an rhigh resistor too, so it tracks the sense pole over corners, and the loops cross at 1.5 to 26 kHz with at least 61 degrees of margin.
+DENBI architecture (Blocks, cmfb) put the pole of the distributed sense resistance near 120 kHz. The rhigh model gives 20 to 46 kHz over the corners (block bench cmfb_loop), so a loop crossing at 20 kHz would have lost about 45 degrees. The integrator's zero is made with an rhigh resistor too, so it tracks the sense pole over corners, and the loops cross at 1.5 to 26 kHz with at least 61 degrees of margin. The block bench cmfb_loop was later rebuilt of kit devices (note on the kit-device plants of the cmfb and bias block benches) and no longer prints the sense pole.
 
 ## 10 Mohm strings
 
