@@ -420,37 +420,103 @@ class SettleTest(FolderTest):
 
 
 class FunctionTest(FolderTest):
-    tone = 20e3
+    tone = 250e3
+    references = {0: 0.2, 7: 0.98}
 
-    def write(self, before, after, drop=None):
+    def write(self, before, after, reads=None, drop=None, references=None):
         period = 1 / self.tone
         time = np.arange(0, 13 * period, period / 200)
         source = 1e-6 * np.sin(2 * np.pi * self.tone * time)
         gain = np.where(time < 6 * period, before, after)
         output = 0.1e-6 + gain * 1e-6 * np.sin(2 * np.pi * self.tone * time - 0.2)
-        write_data(os.path.join(self.folder, "function.data"), ("time", time), [("iin", source), ("lp", output)])
+        code = np.where(time < 6 * period, 0.0, 7.0)
+        columns = {"iin": source, "lp": output, "code_register": code, "code_daca1": code.copy(),
+                   "code_daca2": code.copy()}
+        for name, change in (reads or {}).items():
+            columns[name] = change(time, columns[name])
+        if drop in columns:
+            del columns[drop]
+        write_data(os.path.join(self.folder, "function.data"), ("time", time), list(columns.items()))
+
+        for code, magnitude in (references or self.references).items():
+            if f"reference_code{code}" != drop:
+                write_data(os.path.join(self.folder, f"reference_code{code}.data"), ("frequency", [self.tone]),
+                           [("lp", [magnitude * np.exp(-1.1j)])])
         values = {"tone_hz": self.tone, "before_from_s": 2 * period, "before_to_s": 5 * period,
                   "after_from_s": 8 * period, "after_to_s": 12 * period}
-        if drop:
-            del values[drop]
+        values.pop(drop, None)
         write_log(self.folder, values)
 
-    def test_known_gains_in_both_orders(self):
-        for before, after in ((0.9, 1.05), (1.05, 0.9)):
-            self.write(before, after)
-            figures = self.measured("function")
-            self.assertAlmostEqual(figures["lp_gain_before_db"], 20 * math.log10(before), delta=1e-3)
-            self.assertAlmostEqual(figures["lp_gain_after_db"], 20 * math.log10(after), delta=1e-3)
-            self.assertAlmostEqual(figures["lp_gain_error_db"], -20 * math.log10(0.9), delta=1e-3)
-
-    def test_inverted_output_reads_0_db(self):
-        self.write(-1, -1)
+    def test_known_gains_against_their_references(self):
+        self.write(0.18, 0.97)
         figures = self.measured("function")
-        self.assertAlmostEqual(figures["lp_gain_error_db"], 0, delta=1e-3)
+        self.assertAlmostEqual(figures["lp_gain_before_db"], 20 * math.log10(0.18), delta=1e-3)
+        self.assertAlmostEqual(figures["lp_gain_after_db"], 20 * math.log10(0.97), delta=1e-3)
+        self.assertAlmostEqual(figures["lp_reference_code0_db"], 20 * math.log10(0.2), delta=1e-4)
+        self.assertAlmostEqual(figures["lp_reference_code7_db"], 20 * math.log10(0.98), delta=1e-4)
+        self.assertEqual(figures["code_before"], 0)
+        self.assertEqual(figures["code_after"], 7)
+        self.assertAlmostEqual(figures["lp_gain_error_db"], 20 * math.log10(0.2 / 0.18), delta=1e-3)
+
+    def test_worst_window_in_both_orders(self):
+        for before, after, error in ((0.18, 0.97, 20 * math.log10(0.2 / 0.18)),
+                                     (0.199, 0.85, 20 * math.log10(0.98 / 0.85))):
+            self.write(before, after)
+            self.assertAlmostEqual(self.measured("function")["lp_gain_error_db"], error, delta=1e-3)
+
+    def test_inverted_output_matches_its_reference(self):
+        self.write(-0.2, -0.98)
+        self.assertAlmostEqual(self.measured("function")["lp_gain_error_db"], 0, delta=1e-3)
+
+    def test_code_held_at_0_fails(self):
+        # the filter stays at code 0 after the load, and a daca's inverters read 0
+        self.write(0.2, 0.2, reads={"code_daca1": lambda time, code: 0 * code})
+        figures = self.measured("function")
+        self.assertAlmostEqual(figures["code_after"], 0)
+        self.assertAlmostEqual(figures["lp_gain_error_db"], 20 * math.log10(8), delta=1e-3)
+
+    def test_wrong_read_back_fails_with_right_gains(self):
+        period = 1 / self.tone
+        glitch = lambda time, code: np.where(np.abs(time - 10 * period) < period / 300, 6.0, code)
+        early = lambda time, code: np.where(time > 4 * period, 7.0, code)
+        for name, change, read, error in (("code_register", glitch, 6, 20 * math.log10(8 / 7)),
+                                          ("code_daca2", early, 7, 20 * math.log10(8))):
+            self.write(0.2, 0.98, reads={name: change})
+            figures = self.measured("function")
+            self.assertAlmostEqual(figures["code_before" if read == 7 else "code_after"], read)
+            self.assertAlmostEqual(figures["lp_gain_error_db"], error, delta=1e-3)
+            self.assertGreater(figures["lp_gain_error_db"], 1.0)
+
+    def test_worst_read_back_in_both_orders(self):
+        period = 1 / self.tone
+        low = lambda time, code: np.where(time > 6 * period, 6.5, code)
+        lower = lambda time, code: np.where(time > 6 * period, 6.0, code)
+        for reads in ({"code_daca1": low, "code_daca2": lower}, {"code_daca1": lower, "code_daca2": low}):
+            self.write(0.2, 0.98, reads=reads)
+            figures = self.measured("function")
+            self.assertAlmostEqual(figures["code_after"], 6.0)
+            self.assertAlmostEqual(figures["lp_gain_error_db"], 20 * math.log10(8 / 7), delta=1e-3)
 
     def test_missing_window(self):
-        self.write(1, 1, drop="after_to_s")
+        self.write(0.2, 0.98, drop="after_to_s")
         self.assertFails("function", "after_to_s")
+
+    def test_missing_read_back(self):
+        self.write(0.2, 0.98, drop="code_daca2")
+        self.assertFails("function", "code_daca2")
+
+    def test_missing_reference(self):
+        self.write(0.2, 0.98, drop="reference_code7")
+        self.assertFails("function", "reference_code7.data")
+
+    def test_reference_off_the_tone(self):
+        self.write(0.2, 0.98)
+        write_data(os.path.join(self.folder, "reference_code0.data"), ("frequency", [240e3]), [("lp", [0.2 + 0j])])
+        self.assertFails("function", "reference_code0.data")
+
+    def test_garbled_read_back(self):
+        self.write(0.2, 0.98, reads={"code_register": lambda time, code: code - 9})
+        self.assertFails("function", "no code")
 
 
 class StbTest(FolderTest):
