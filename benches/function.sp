@@ -3,7 +3,7 @@
 .include benches/fixture.sp
 xdut inp inn lpp lpn bpp bpn hpp hpn b0 b1 b2 iref vdd 0 denbi
 
-* about 2 f0 at code 0 and f0/4 at code 7, where the two codes differ by about 15 db
+* code 0 is about 15 db down at the tone, code 7 still in its pass band
 .param tone=250k
 .csparam tone={tone}
 iinp half inp dc 0 ac 0.5u sin(0 0.5u {tone})
@@ -50,11 +50,12 @@ let after_from_s = 84u
 let after_to_s = 104u
 print tone_hz before_from_s before_to_s after_from_s after_to_s
 
-* code 0 from reset, then code 7 from the load at 44 us. the after window starts 40 us
-* later, when the state nodes' common mode is back within 2 mv of vcm
+* code 0 from reset, then code 7 from the load at 44 us. the gain step kicks the state
+* nodes' common mode by about 7 mv, so the after window waits 40 us for the cmfb loops
 save i(vslpp) i(vslpn) v(vdd) v(b0) v(b1) v(b2)
 + v(xdut.xcore.xdaca1.b0n) v(xdut.xcore.xdaca1.b1n) v(xdut.xcore.xdaca1.b2n)
 + v(xdut.xcore.xdaca2.b0n) v(xdut.xcore.xdaca2.b1n) v(xdut.xcore.xdaca2.b2n)
+* the step sets the tran's error at code 0: 0.03, 0.05 and 0.11 db under the ac at 25, 50 and 80 ns
 tran 50n 105u
 let iin = 1u*sin(2*pi*tone*time)
 let lp = i(vslpp) - i(vslpn)
