@@ -514,6 +514,12 @@ class FunctionTest(FolderTest):
         write_data(os.path.join(self.folder, "reference_code0.data"), ("frequency", [240e3]), [("lp", [0.2 + 0j])])
         self.assertFails("function", "reference_code0.data")
 
+    def test_garbled_reference(self):
+        self.write(0.2, 0.98)
+        with open(os.path.join(self.folder, "reference_code7.data"), "a") as data:
+            data.write(" 2.5000000000e+05 see the log\n")
+        self.assertFails("function", "reference_code7.data")
+
     def test_garbled_read_back(self):
         self.write(0.2, 0.98, reads={"code_register": lambda time, code: code - 9})
         self.assertFails("function", "no code")
