@@ -41,6 +41,9 @@ xbload load load_in vdd 0 sg13g2_buf_1
 .include benches/start.sp
 
 .control
+* the starting guesses follow the corner's temperature
+alterparam temp_c=$temp
+reset
 set wr_vecnames
 set wr_singlescale
 let tone_hz = tone
