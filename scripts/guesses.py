@@ -191,7 +191,7 @@ def subckt_nets(path, cell):
         elif inside and words[0][0] == "m":
             nets |= set(words[1:5])
         elif inside and words[0][0] == "x":
-            nets |= {word for word in words[1:] if "=" not in word}
+            nets |= set([word for word in words[1:] if "=" not in word][:-1])
     return nets
 
 

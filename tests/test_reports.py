@@ -8,7 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from mc_report import worst_of  # noqa: E402
 from noise_report import shares  # noqa: E402
-from guesses import kit_internal, last_point, select, single_point  # noqa: E402
+import numpy as np  # noqa: E402
+
+from guesses import CODES, PREFIX, PROCESSES, expression, fit, kit_internal, level, read_raw, subckt_nets, voltages  # noqa: E402
 from measure.reader import MeasureError  # noqa: E402
 
 
@@ -124,9 +126,14 @@ Values:
 """
 
 
+def last_point(path):
+    names, points = read_raw(path)
+    return voltages(names, points[-1])
+
+
 class RampPoint(unittest.TestCase):
-    def write(self, text):
-        handle, path = tempfile.mkstemp(suffix=".raw")
+    def write(self, text, suffix=".raw"):
+        handle, path = tempfile.mkstemp(suffix=suffix)
         with os.fdopen(handle, "w") as output:
             output.write(text)
         self.addCleanup(os.remove, path)
@@ -146,17 +153,65 @@ class RampPoint(unittest.TestCase):
         self.assertFalse(kit_internal("inp"))
 
     def test_operating_point_voltages_only(self):
-        self.assertEqual(single_point(self.write(OP_RAW)), {"xdut.xcore.n1p": 0.54})
+        self.assertEqual(last_point(self.write(OP_RAW)), {"xdut.xcore.n1p": 0.54})
 
     def test_operating_point_cut_off_fails(self):
         with self.assertRaises(SystemExit):
-            single_point(self.write(OP_RAW.rsplit("\n", 2)[0] + "\n"))
+            last_point(self.write(OP_RAW.rsplit("\n", 2)[0] + "\n"))
 
-    def test_code_select(self):
-        self.assertEqual(select([0.5] * 8), "0.5000")
-        text = select([0.1 * code for code in range(8)])
-        self.assertTrue(text.startswith("(code<0.5?0.0000:(code<1.5?0.1000:"))
-        self.assertTrue(text.endswith(":0.7000)))))))"))
+    def test_code_level(self):
+        self.assertEqual(level([0.5] * 8), "0.50000")
+        text = level([0.1 * code for code in range(8)])
+        self.assertTrue(text.startswith("(code<0.5?0.00000:(code<1.5?0.10000:"))
+        self.assertTrue(text.endswith(":0.70000)))))))"))
+
+    def test_subcircuit_nets(self):
+        text = ("* cells\n.subckt other a b\nr1 a hidden 1k\n.ends\n.subckt daca inp outp vss\n"
+                "X1 outp g pu2p vss sg13_lv_nmos w=1u\n+ l=1u\nC1 pu2p vss 1.5e-15\nXU1 g inp vss daca_unit\n.ends\n")
+        self.assertEqual(subckt_nets(self.write(text, ".spice"), "daca"),
+                         {"inp", "outp", "vss", "g", "pu2p"})
+
+
+# a node whose level differs by process and code and moves with supply and temperature
+LEVELS = {"tt": 0.40, "ss": 0.46, "ff": 0.35, "sf": 0.43, "fs": 0.38}
+
+
+def synthetic(process, vdd, code, temp):
+    dv, dt = vdd - 1.2, temp - 27
+    return LEVELS[process] + 0.01 * code + 0.5 * dv - 1e-3 * dt + 2e-6 * dt * dt + 3e-4 * dv * dt
+
+
+class Fit(unittest.TestCase):
+    def data(self):
+        return {(process, vdd, code): {temp: {PREFIX + "n": synthetic(process, vdd, code, temp)}
+                                       for temp in (-40, -6.5, 27, 56, 85)}
+                for process in PROCESSES for vdd in (1.08, 1.2, 1.32) for code in CODES}
+
+    def test_known_answer(self):
+        coefficients, worst = fit("n", self.data())
+        self.assertLess(worst, 1e-9)
+        for process, expected in LEVELS.items():
+            levels = coefficients[process][:len(CODES)]
+            np.testing.assert_allclose(levels, [expected + 0.01 * code for code in CODES], atol=1e-9)
+            np.testing.assert_allclose(coefficients[process][len(CODES):], [0.5, -1e-3, 2e-6, 3e-4], atol=1e-9)
+
+    def test_branches_by_process(self):
+        coefficients, _ = fit("n", self.data())
+        text = expression(coefficients)
+        for condition, process in (("sg13g2_lv_nmos_toxo>1.03?", "ss"), ("sg13g2_lv_nmos_toxo<0.97?", "ff"),
+                                   ("sg13g2_lv_pmos_toxo<0.99?", "sf"), ("sg13g2_lv_pmos_toxo>1.01?", "fs")):
+            branch = text.split(condition, 1)[1]
+            self.assertTrue(branch.startswith(f"(code<0.5?{LEVELS[process]:.5f}:"), (condition, branch[:40]))
+        self.assertTrue(text.split(":", 1)[0].endswith(">1.03?(code<0.5?0.46000"))
+        tt = f"(code<0.5?{LEVELS['tt']:.5f}:"
+        self.assertEqual(text.count(tt), 1)
+        self.assertGreater(text.index(tt), text.index("sg13g2_lv_pmos_toxo>1.01?"))
+
+    def test_missing_node_fails(self):
+        data = self.data()
+        del data[("ff", 1.2, 3)][27][PREFIX + "n"]
+        with self.assertRaises(KeyError):
+            fit("n", data)
 
 
 if __name__ == "__main__":
