@@ -162,3 +162,68 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
      - medium
      - The mismatch bench reads in place every element that sets f0 and Q at codes 0 and 7, over the samples at slow_cold that solved (note on the mismatch budget). Three sigma is 1.4% for the f0 ratio and 3.2% and 2.9% for Q at codes 0 and 7, about a third of each row's margin, so the copies were not resized for these rows. For the offset rows the follower sinks were stacked to four times their area (note on the follower sinks).
      - f0_ratio_mc, q_min_mc, q_max_mc on 30 samples at slow_cold; mismatch bench
+
+Review of the built filter and of the calibration plan
+-------------------------------------------------------
+
+The built filter was reviewed from its netlists, benches, waveforms and runs at corners outside the signoff set, and the calibration plan by a further reading (DENBI design review, sections Review of the built filter and Review of the calibration plan). Rows 25, 27, 28 and 38 are built. The others stay open, each with its row in signoff/pending, until the step that builds its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 25
+     - The function bench's 20 kHz tone lies in LP's pass band at every code and the code read-back was never judged, so the row passed with the code held at 0.
+     - high
+     - The tone is 250 kHz, about 15 dB down at code 0 and in the pass band at code 7. Each window is judged against the ac response of its own code on the same instance at the same corner, and the code is read back at the register and at both DACAs' bit inverters in each window, a wrong code giving at least 1.16 dB. A fault that holds both DACAs' code lines leaves the reference at code 0 too, since the reference comes from the same circuit, so the read-back at the DACAs is what catches it (note on the function bench). signoff sim at tt read 0.052 dB on the design and 18.06 dB with the fault, and 18.06 dB with the code input held at 0 by hand.
+     - function_tt; the planted fault daca_codes_held
+   * - 26
+     - The DACA amplifier's tail units and the cmfb output stage's source run below vdss at slow_cold, code 7.
+     - high
+     - Open: the sizes change before the cells are drawn. Row daca_tail_headroom of signoff/pending.
+     - not yet covered
+   * - 27
+     - The ac bench found no operating point at some legal combinations outside the signoff set, because the starting guesses were fitted per signoff corner.
+     - high
+     - The guesses are fitted over every process corner, supply and temperature of the ranges, with temperature terms that each deck sets from its corner, and name only nets that the schematic and the extracted cells share (the DACA's unit drains are labelled in its layout). make grid on the working tree of aff2858 solved all 45 combinations at codes 0 and 7 without gmin stepping, against 44 with one miss and ten that needed gmin stepping before (note on the operating point over the whole range).
+     - make grid (table in that note); every filter row at every corner; f0_ratio_mc, q_min_mc and q_max_mc on 30 samples
+   * - 28
+     - make setup failed on a Debian machine whose system Python refuses pip installs.
+     - medium
+     - The Python packages go into a virtual environment under build, which is first on every recipe's PATH; setup installs python3-venv (note on set-up with a system Python).
+     - make setup in a fresh clone with only the system's PATH and an empty HOME; .ci/run
+   * - 29
+     - The DACA's configuration stays open until the bias, cmfb and inner-follower cells of its bench are drawn.
+     - medium
+     - The four cells have their configurations with their locked rows (mocf_pm, mocf_inner_pm, cmfb_loop_pm, bias_settle), each on a bench of kit devices and the project's cells, judged on the schematic until the cells are drawn in a later step.
+     - signoff/mocf.toml, mocf_inner.toml, cmfb.toml and bias.toml; their layout items in signoff/pending
+   * - 30
+     - The stretch SNR row is missed at 46.9 to 47.6 dB.
+     - low
+     - Open: three recorded attempts on the copies' gate area come with the sizes, before drawing. The row is printed as missed in every run.
+     - snr (stretch)
+   * - 31 to 35
+     - The calibration plan's oscillation had no amplitude limit, the ac f0 and the oscillation differ by 0.71 r2, a slow clock aliases the oscillation, a model-only search checks the model, and the bank could not reach both ends.
+     - high to medium
+     - Open: the calibration is not built. Row calibration of signoff/pending.
+     - not yet covered
+   * - 36
+     - The gain-1 offset misses 0.3 uA at slow_cold (0.310 uA three-sigma), where no row judges it.
+     - high
+     - Open: the offset budget and own rows at slow_cold come with the sizes. Row offset_slow_cold of signoff/pending.
+     - not yet covered
+   * - 37
+     - No filter bench ran on the schematics, because the guesses named nets of the extracted DACA only.
+     - medium
+     - In part: the guesses name only nets that both views have (row 27), and the ac bench runs on the schematics (signoff sim of the ac bench with --schematic at tt on the working tree of aff2858: f0 ratio 0.981, Q 0.700 to 0.726). The other benches on the schematics and the datasheet's per-view table come with the drawn cells.
+     - ac with --schematic
+   * - 38
+     - make model with TEMP on its command line stopped, because make exported TEMP to iverilog, which takes it as its temporary folder.
+     - medium
+     - The Makefile keeps TEMP from the recipes' environment and checks that it is a number (note on set-up with a system Python).
+     - make test, which runs make model with CORNER, VDD and TEMP given
