@@ -180,7 +180,7 @@ The built filter was reviewed from its netlists, benches, waveforms and runs at 
    * - 25
      - The function bench's 20 kHz tone lies in LP's pass band at every code and the code read-back was never judged, so the row passed with the code held at 0.
      - high
-     - The tone is 250 kHz, about 15 dB down at code 0 and in the pass band at code 7. Each window is judged against the ac response of its own code on the same instance at the same corner, and the code is read back at the register and at both DACAs' bit inverters in each window, a wrong code giving at least 1.16 dB. A fault that holds both DACAs' code lines leaves the reference at code 0 too, since the reference comes from the same circuit, so the read-back at the DACAs is what catches it (note on the function bench). signoff sim at tt read 0.052 dB on the design and 18.06 dB with the fault, and 18.06 dB with the code input held at 0 by hand.
+     - The tone is 250 kHz, about 15 dB down at code 0 and in the pass band at code 7. Each window is judged against the ac response of its own code on the same instance at the same corner, and the code is read back at the register and at both DACAs' bit inverters in each window, a wrong code giving at least 1.16 dB. A fault that holds both DACAs' code lines leaves the reference at code 0 too, since the reference comes from the same circuit, so the read-back at the DACAs is what catches it (note on the function bench). signoff sim at tt read 0.052 dB on the design and 18.06 dB with the fault, and 18.06 dB with the code input held at 0 by hand. The clean-clone CI run of b9637a4 read 0.052 dB, and its faults check failed function_tt with daca_codes_held applied.
      - function_tt; the planted fault daca_codes_held
    * - 26
      - The DACA amplifier's tail units and the cmfb output stage's source run below vdss at slow_cold, code 7.
@@ -190,17 +190,17 @@ The built filter was reviewed from its netlists, benches, waveforms and runs at 
    * - 27
      - The ac bench found no operating point at some legal combinations outside the signoff set, because the starting guesses were fitted per signoff corner.
      - high
-     - The guesses are fitted over every process corner, supply and temperature of the ranges, with temperature terms that each deck sets from its corner, and name only nets that the schematic and the extracted cells share (the DACA's unit drains are labelled in its layout). make grid on the working tree of aff2858 solved all 45 combinations at codes 0 and 7 without gmin stepping, against 44 with one miss and ten that needed gmin stepping before (note on the operating point over the whole range).
+     - The guesses are fitted over every process corner, supply and temperature of the ranges, with temperature terms that each deck sets from its corner, and name only nets that the schematic and the extracted cells share (the DACA's unit drains are labelled in its layout). make grid on the working tree of aff2858 solved all 45 combinations at codes 0 and 7 without gmin stepping, against 44 with one miss and ten that needed gmin stepping before. make grid on b9637a4 gave the same, and its table is in the note on the operating point over the whole range. In the clean-clone CI run of b9637a4 the 30 samples at slow_cold gave f0 ratios of 0.971 to 0.989 and Q of 0.679 to 0.736.
      - make grid (table in that note); every filter row at every corner; f0_ratio_mc, q_min_mc and q_max_mc on 30 samples
    * - 28
      - make setup failed on a Debian machine whose system Python refuses pip installs.
      - medium
      - The Python packages go into a virtual environment under build, which is first on every recipe's PATH; setup installs python3-venv (note on set-up with a system Python).
-     - make setup in a fresh clone with only the system's PATH and an empty HOME; .ci/run
+     - .ci/run on a clean clone of b9637a4 with an empty HOME (passed); make setup in a fresh clone with only the system's PATH and an empty HOME; .ci/run
    * - 29
      - The DACA's configuration stays open until the bias, cmfb and inner-follower cells of its bench are drawn.
      - medium
-     - The four cells have their configurations with their locked rows (mocf_pm, mocf_inner_pm, cmfb_loop_pm, bias_settle), each on a bench of kit devices and the project's cells, judged on the schematic until the cells are drawn in a later step.
+     - The four cells have their configurations with their locked rows (mocf_pm, mocf_inner_pm, cmfb_loop_pm, bias_settle), each on a bench of kit devices and the project's cells, judged on the schematic until the cells are drawn in a later step. The clean-clone CI run of b9637a4 gave 65.2, 61.3 and 68.1 deg (mocf_pm), 56.5, 54.5 and 60.9 deg (mocf_inner_pm), 96.5, 96.6 and 103.9 deg (cmfb_loop_pm) and 15.7, 19.1 and 14.9 us (bias_settle) at tt, slow_cold and fast_hot.
      - signoff/mocf.toml, mocf_inner.toml, cmfb.toml and bias.toml; their layout items in signoff/pending
    * - 30
      - The stretch SNR row is missed at 46.9 to 47.6 dB.
@@ -226,4 +226,4 @@ The built filter was reviewed from its netlists, benches, waveforms and runs at 
      - make model with TEMP on its command line stopped, because make exported TEMP to iverilog, which takes it as its temporary folder.
      - medium
      - The Makefile keeps TEMP from the recipes' environment and checks that it is a number (note on set-up with a system Python).
-     - make test, which runs make model with CORNER, VDD and TEMP given
+     - make test, which runs make model with CORNER, VDD and TEMP given (passed in the clean-clone CI run of b9637a4)

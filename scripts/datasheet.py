@@ -37,6 +37,16 @@ SOURCES = {
     "flow": "routed logic",
 }
 TRANSISTORS = "transistors"
+# the configurations besides the filter's, each judged on its cell's block bench; the label names it in the table
+BLOCK_CONFIGS = {
+    "daca": "DACA configuration",
+    "mocf": "input-follower configuration",
+    "mocf_inner": "inner-follower configuration",
+    "cmfb": "common-mode-loop configuration",
+    "bias": "bias configuration",
+}
+# cells that are not drawn yet leave every row of these configurations on the schematic
+BLOCK_SOURCE = "schematic (block bench)"
 
 
 class DatasheetError(Exception):
@@ -114,19 +124,31 @@ def limit_text(row):
     return f"{row['max']}{unit} or less"
 
 
+def spec_items(report, name):
+    try:
+        return {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    except (KeyError, TypeError) as error:
+        raise DatasheetError(f"the {name} report has no spec items: {error}")
+
+
 class Run:
     def __init__(self, build):
         self.build = build
         self.signoff = os.path.join(build, "signoff")
         self.denbi = os.path.join(self.signoff, "denbi")
         self.report = read_json(os.path.join(self.denbi, "report.json"))
-        self.daca_report = read_json(os.path.join(self.signoff, "daca", "report.json"))
         self.values = read_values(os.path.join(self.denbi, "spec", "values.csv"))
-        self.daca_values = read_values(os.path.join(self.signoff, "daca", "spec", "values.csv"))
         self.rows = read_rows("signoff/denbi.toml")
-        self.daca_rows = read_rows("signoff/daca.toml")
-        self.items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
-        self.daca_items = {item["name"]: item for item in self.daca_report["checks"]["spec"]["items"]}
+        self.items = spec_items(self.report, "denbi")
+        # every other configuration: its report, figures, rows and items
+        self.blocks = {}
+        for name in BLOCK_CONFIGS:
+            report = read_json(os.path.join(self.signoff, name, "report.json"))
+            self.blocks[name] = {"report": report,
+                                 "values": read_values(os.path.join(self.signoff, name, "spec", "values.csv")),
+                                 "rows": read_rows(f"signoff/{name}.toml"),
+                                 "items": spec_items(report, name)}
+        self.daca_report = self.blocks["daca"]["report"]
         self.model_folder = os.path.join(build, "model", MODEL_CORNER)
         records = read_json(os.path.join(self.model_folder, "records.json"))
         try:
@@ -187,8 +209,9 @@ def cell(values, corner):
 
 def characteristics(run):
     lines = ["| row | limit | tt | slow_cold | fast_hot | from | status |", "|---|---|---|---|---|---|---|"]
-    for config, rows, values, items in (("denbi", run.rows, run.values, run.items),
-                                        ("daca", run.daca_rows, run.daca_values, run.daca_items)):
+    configs = [("denbi", run.rows, run.values, run.items)]
+    configs += [(name, block["rows"], block["values"], block["items"]) for name, block in run.blocks.items()]
+    for config, rows, values, items in configs:
         for row in rows:
             name = row["name"]
             found = values.get(name, [])
@@ -208,8 +231,8 @@ def characteristics(run):
             elif other:
                 where, value = other[0]
                 cells[index] = f"{number(value, 4)} at {where.split(' ', 1)[1]}"
-            label = name if config == "denbi" else f"{name} (DACA configuration)"
-            source = source_of(row)
+            label = name if config == "denbi" else f"{name} ({BLOCK_CONFIGS[config]})"
+            source = source_of(row) if config == "denbi" else BLOCK_SOURCE
             lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {source} | "
                          f"{status_of(item, row, found)} |")
     return "\n".join(lines)
@@ -517,9 +540,12 @@ def open_rows(run):
 
 
 def run_text(run):
-    return (f"The figures come from the signoff run (make signoff) of commit {run.commit} (signoff verdict SIGNOFF "
-            f"{run.report['verdict']} for the filter and SIGNOFF {run.daca_report['verdict']} for the DACA), read "
-            f"from its report and run folders, and from the model's records of make model.")
+    verdicts = [f"SIGNOFF {run.report['verdict']} for the filter"]
+    verdicts += [f"SIGNOFF {block['report']['verdict']} for the {BLOCK_CONFIGS[name]}"
+                 for name, block in run.blocks.items()]
+    return (f"The figures come from the signoff run (make signoff) of commit {run.commit} (verdicts "
+            f"{', '.join(verdicts)}), read from its report and run folders, and from the model's records of "
+            f"make model. A configuration ends SIGNOFF OPEN while a row of it stands in the pending list below.")
 
 
 def main(build="build", doc="doc"):

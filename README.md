@@ -25,7 +25,7 @@ The filter is the two-DACA signal-flow-graph biquad of L. Langhammer and J. Jera
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit b2bffaf (signoff run on signoff/denbi.toml and signoff/daca.toml, then make model and make datasheet), read from its report and run folders. Every transistor row is simulated with the DACA extracted from its layout (capacitance only) in both positions and the other cells as schematics, so "extracted" below means the extracted DACA in a schematic filter. Model rows come from the behavioural model, whose parameters the model bench derives from block simulations at the same corner. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs). The filter's configuration ended SIGNOFF PASS in that run and the DACA's SIGNOFF OPEN, on its one pending row. doc/datasheet.md holds every row with the responses, the model's records and the design choices.
+The figures below come from the clean-clone run of `.ci/run` on commit b9637a4 (signoff run on the six configurations under signoff, then make model and make datasheet), read from its report and run folders. Every transistor row is simulated with the DACA extracted from its layout (capacitance only) in both positions and the other cells as schematics, so "extracted" below means the extracted DACA in a schematic filter. Model rows come from the behavioural model, whose parameters the model bench derives from block simulations at the same corner. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs). The filter's configuration ended SIGNOFF PASS in that run; the configurations of the DACA, the input follower, the inner follower, the common-mode loop and the bias ended SIGNOFF OPEN, each on its one row that stands in signoff/pending until the cells of its bench are drawn. doc/datasheet.md holds every row with the responses, the model's records and the design choices.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -44,12 +44,16 @@ The figures below come from the clean-clone run of `.ci/run` on commit b2bffaf (
 | offset_gain1 (3 sigma, 30 samples) | 0.3 uA or less | 0.261 uA | | | met, extracted |
 | offset_gain8 (3 sigma, 30 samples) | 0.3 uA or less | 0.229 uA | | | met, extracted |
 | power | 1.5 mW or less | 1.109 mW | | | met, extracted |
-| function_tt | 1.0 dB or less | 0.58 dB | | | met, extracted |
+| function_tt (250 kHz tone, code 0 to 7 through denbi_ctrl) | 1.0 dB or less | 0.05 dB | | | met, extracted |
 | cmfb_pm | 45 deg or more | 87.5 deg | 91.5 deg | 80.2 deg | met, extracted |
 | rgc_pm | 45 deg or more | 56.2 deg | 54.5 deg | 55.8 deg | met, extracted |
 | startup | 50 us or less | 25.5 us | 19.5 us | 13.4 us | met, extracted |
 | daca_gain_ratio_drawn (own row) | 0.95 to 1.05 | 0.991 | 0.996 | 0.967 | met, extracted |
-| daca_gain_ratio (DACA configuration) | 0.95 to 1.05 | met on the schematic | | | pending (tool) |
+| daca_gain_ratio (DACA configuration) | 0.95 to 1.05 | 0.991 | 0.996 | 0.967 | pending, cells of its bench not drawn |
+| mocf_pm (input-follower configuration) | 45 deg or more | 65.2 deg | 61.3 deg | 68.1 deg | pending, schematic |
+| mocf_inner_pm (inner-follower configuration) | 45 deg or more | 56.5 deg | 54.5 deg | 60.9 deg | pending, schematic |
+| cmfb_loop_pm (common-mode-loop configuration) | 45 deg or more | 96.5 deg | 96.6 deg | 103.9 deg | pending, schematic |
+| bias_settle (bias configuration) | 30 us or less | 15.7 us | 19.1 us | 14.9 us | pending, schematic |
 | model_f0 | 3% or less | 0.09% | 0.01% | 0.53% | met, model against extracted |
 | model_f0_ratio (own row) | 0.95 to 1.05 | 0.982 | 0.979 | 0.979 | met, model |
 | model_q_min, model_q_max (own rows) | 0.62 to 0.80 | 0.700 to 0.729 | 0.693 to 0.720 | 0.714 to 0.767 | met, model |
@@ -60,7 +64,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit b2bffaf (
 | f0_abs (stretch) | 112.5 to 137.5 kHz | 110.6 kHz | | | missed |
 | snr (stretch, estimate from .noise) | 55 dB or more | 47.0 dB | 47.6 dB | 46.9 dB | missed |
 
-The Monte Carlo and offset figures moved by less than 0.001 from the earlier run of d2ff1d6, because the redrawn schematics list their devices in another order and the fixed seeds then fall on other devices. The four planted faults each fail their item in the same run: the swapped code bits of DACA1 fail f0_ratio, the half-size N2 capacitor fails model_q_max (the model takes C2 from the core), the dropped load strobe fails logic_bench, and a DACA unit wired to the wrong bit fails the DACA's LVS. `make mc` at tt (30 seeds, the extracted DACA, outside CI) is given in the note on the operating point.
+The rows of the four block configurations come from block benches (benches/blocks) in which the cell is fed by the bias cell, the bias by the Norton reference, and loaded by its next stage as in the filter; those cells are still schematics. The five planted faults each fail their item in the same run: the swapped code bits of DACA1 fail f0_ratio, code lines of both DACAs held at 0 fail function_tt, the half-size N2 capacitor fails model_q_max (the model takes C2 from the core), the dropped load strobe fails logic_bench, and a DACA unit wired to the wrong bit fails the DACA's LVS. `make grid` (outside CI) runs the ac bench at codes 0 and 7 over all 45 combinations of the five process corners, 1.08, 1.2 and 1.32 V and -40, 27 and 85 C; on b9637a4 every combination solved directly, with f0 ratios of 0.967 to 0.984 and Q of 0.692 to 0.783 (table in the note on the operating point over the whole range).
 
 The drawn DACA passes DRC, LVS and extraction (`make drc`, `make lvs`, `make pex`).
 
@@ -72,7 +76,7 @@ The picture shows the three responses at code 7 at tt, from `make sim CODE=7` on
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help` describes it). It judges every row above from the project's own benches and is never edited or wrapped here. Its last line is the verdict, and only SIGNOFF PASS is signed off. The filter's configuration (signoff/denbi.toml) is signed off in the run above. The DACA's configuration (signoff/daca.toml) stays SIGNOFF OPEN while its row daca_gain_ratio stands in signoff/pending, so DENBI as a whole is not signed off.
+The project needs the `signoff` command of this machine (`signoff help` describes it). It judges every row above from the project's own benches and is never edited or wrapped here. Its last line is the verdict, and only SIGNOFF PASS is signed off. The filter's configuration (signoff/denbi.toml) is signed off in the run above. The configurations of the DACA (signoff/daca.toml), the input follower (mocf.toml), the inner follower (mocf_inner.toml), the common-mode loop (cmfb.toml) and the bias (bias.toml) stay SIGNOFF OPEN while their rows stand in signoff/pending: signoff judges a row on the layout only when every cell of its bench is drawn, and only the DACA is drawn. DENBI as a whole is therefore not signed off.
 
 ## Getting started
 
@@ -81,7 +85,9 @@ On a fresh machine with the PDK under PDK_ROOT, from the project's root:
     make setup sim      # installs what the project uses, then the ac bench at tt, 1.2 V, 27 C, code 0
     make setup test     # installs, then the unit tests, signoff run on every configuration, make model and make datasheet
 
-`make sim CORNER=ss VDD=1.08 TEMP=-40 CODE=5` prints f0, Q and the LP, BP and HP gains of that code and writes a picture of the three responses under build/sim/. `make mc CORNER=ss VDD=1.08 TEMP=-40` runs the ac bench over 30 fixed seeds and prints each sample and the worst. A corner name outside tt, ss, ff, sf and fs, or a code outside 0 to 7, stops with a message and simulates nothing. `make layout` draws the DACA with Magic under build/layout, and `make drc`, `make lvs` and `make pex` run signoff's layout checks on it and print their result. `make model CORNER=tt VDD=1.2 TEMP=27` checks the behavioural model against its known answer under Icarus and Verilator, derives its parameters from block simulations at that corner and writes its THD and noise records with plots under build/model. `make flow` places and routes denbi_ctrl with the stock OpenROAD flow under build/flow and prints its worst slack at the slow and fast corners and its count of routing violations. `make datasheet` writes doc/datasheet.md and its pictures from the last signoff run and the model's records, and runs either first when it is missing.
+make setup installs the system packages it needs with apt and the Python packages (requirements.txt) into a virtual environment under build/venv, so it works where the system Python refuses pip installs and with an empty HOME. TEMP on the command line is the temperature of a bench and is kept away from the tools' own environment.
+
+`make sim CORNER=ss VDD=1.08 TEMP=-40 CODE=5` prints f0, Q and the LP, BP and HP gains of that code and writes a picture of the three responses under build/sim/. `make mc CORNER=ss VDD=1.08 TEMP=-40` runs the ac bench over 30 fixed seeds and prints each sample and the worst. A corner name outside tt, ss, ff, sf and fs, or a code outside 0 to 7, stops with a message and simulates nothing. `make layout` draws the DACA with Magic under build/layout, and `make drc`, `make lvs` and `make pex` run signoff's layout checks on it and print their result. `make grid` runs the ac bench at codes 0 and 7 over all 45 combinations of process, supply and temperature (JOBS parallel runs, default 2), writes build/grid/table.md and exits 1 on a miss. `make guesses` refits the operating-point guesses (scripts/guesses.py) after a change to a cell. `make model CORNER=tt VDD=1.2 TEMP=27` checks the behavioural model against its known answer under Icarus and Verilator, derives its parameters from block simulations at that corner and writes its THD and noise records with plots under build/model. `make flow` places and routes denbi_ctrl with the stock OpenROAD flow under build/flow and prints its worst slack at the slow and fast corners and its count of routing violations. `make datasheet` writes doc/datasheet.md and its pictures from the last signoff run and the model's records, and runs either first when it is missing.
 
 ## Ports
 
@@ -114,5 +120,7 @@ On a fresh machine with the PDK under PDK_ROOT, from the project's root:
 | flow | the design configuration, constraints and timing script of denbi_ctrl for the stock OpenROAD flow |
 | benches | plain ngspice testbenches of the filter, and block benches under benches/blocks |
 | measure | the project's measurements (f0 and Q, THD, settling, loop gain, gain error), with tests under tests |
-| signoff | the signoff configurations of the filter and of the drawn DACA, the locked limits and the pending list |
+| signoff | the signoff configurations of the filter, the DACA, the followers, the common-mode loop and the bias, the locked limits and the pending list |
+| scripts | the helpers of the Makefile: netlisting, the operating-point guesses, the 45-combination grid, the model's and Monte Carlo reports, the datasheet |
+| tests | unit tests of the measurements and scripts; tests/faults holds the planted faults that signoff applies to a copy |
 | doc | the design review table, a note on every design failure met (doc/notes), the layout picture |

@@ -39,7 +39,7 @@ The code register denbi_ctrl (SystemVerilog) stores code[2:0] on a rising edge o
 
 {{run}}
 
-The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst-case-slow values) and fast_hot (ff, 1.32 V, 85 C, best case). The input is a Norton source of 1 Mohm and 1 pF on each pin, each output is loaded with 20 kohm of rppd to vdd/2, and the code lines are driven through sg13g2_buf_1. "Transistors" means the extracted DACA (capacitance only) in both positions with the other cells as schematics. A row marked pending or missed is not met, and its best figure is given.
+The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst-case-slow values) and fast_hot (ff, 1.32 V, 85 C, best case). The input is a Norton source of 1 Mohm and 1 pF on each pin, each output is loaded with 20 kohm of rppd to vdd/2, and the code lines are driven through sg13g2_buf_1. "Transistors" means the extracted DACA (capacitance only) in both positions with the other cells as schematics. The rows of the other configurations come from each cell's block bench, where the cell is fed by the bias cell and loaded by its next stage as in the filter; those cells are not drawn yet, so the rows stand on the schematics (the DACA extracted where a bench holds it). A row marked pending or missed is not met, and its best figure is given.
 
 {{characteristics}}
 

@@ -37,9 +37,9 @@ The code register denbi_ctrl (SystemVerilog) stores code[2:0] on a rising edge o
 
 ## Electrical characteristics
 
-The figures come from the signoff run (make signoff) of commit b2bffaf (signoff verdict SIGNOFF PASS for the filter and SIGNOFF OPEN for the DACA), read from its report and run folders, and from the model's records of make model.
+The figures come from the signoff run (make signoff) of commit b9637a4 (verdicts SIGNOFF PASS for the filter, SIGNOFF OPEN for the DACA configuration, SIGNOFF OPEN for the input-follower configuration, SIGNOFF OPEN for the inner-follower configuration, SIGNOFF OPEN for the common-mode-loop configuration, SIGNOFF OPEN for the bias configuration), read from its report and run folders, and from the model's records of make model. A configuration ends SIGNOFF OPEN while a row of it stands in the pending list below.
 
-The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst-case-slow values) and fast_hot (ff, 1.32 V, 85 C, best case). The input is a Norton source of 1 Mohm and 1 pF on each pin, each output is loaded with 20 kohm of rppd to vdd/2, and the code lines are driven through sg13g2_buf_1. "Transistors" means the extracted DACA (capacitance only) in both positions with the other cells as schematics. A row marked pending or missed is not met, and its best figure is given.
+The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst-case-slow values) and fast_hot (ff, 1.32 V, 85 C, best case). The input is a Norton source of 1 Mohm and 1 pF on each pin, each output is loaded with 20 kohm of rppd to vdd/2, and the code lines are driven through sg13g2_buf_1. "Transistors" means the extracted DACA (capacitance only) in both positions with the other cells as schematics. The rows of the other configurations come from each cell's block bench, where the cell is fed by the bias cell and loaded by its next stage as in the filter; those cells are not drawn yet, so the rows stand on the schematics (the DACA extracted where a bench holds it). A row marked pending or missed is not met, and its best figure is given.
 
 | row | limit | tt | slow_cold | fast_hot | from | status |
 |---|---|---|---|---|---|---|
@@ -53,10 +53,10 @@ The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resisto
 | offset_gain1 | 0.3 uA or less | 0.2607 (3sigma of 30 samples) |  |  | transistors | met |
 | offset_gain8 | 0.3 uA or less | 0.2290 (3sigma of 30 samples) |  |  | transistors | met |
 | power | 1.5 mW or less | 1.109 |  |  | transistors | met |
-| model_f0 | 3 % or less | 0.08944 | 0.009294 | 0.5304 | model | met |
+| model_f0 | 3 % or less | 0.08946 | 0.009295 | 0.5304 | model | met |
 | f0_abs | 112.5 to 137.5 kHz | 110.6 |  |  | transistors | missed (stretch) |
 | snr | 55 dB or more | 47.03 | 47.65 | 46.87 | transistors | missed (stretch) |
-| function_tt | 1.0 dB or less | 0.5776 |  |  | transistors | met |
+| function_tt | 1.0 dB or less | 0.05208 |  |  | transistors | met |
 | passband | 1.0 dB or less | 0.5747 | 0.5223 | 0.7242 | transistors | met |
 | cmfb_pm | 45 deg or more | 87.53 | 91.50 | 80.17 | transistors | met |
 | rgc_pm | 45 deg or more | 56.24 | 54.54 | 55.81 | transistors | met |
@@ -73,7 +73,11 @@ The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resisto
 | model_q_min | 0.62 or more | 0.7004 | 0.6933 | 0.7139 | model | met |
 | model_q_max | 0.8 or less | 0.7289 | 0.7200 | 0.7666 | model | met |
 | model_f0_ratio | 0.95 to 1.05 | 0.9816 | 0.9794 | 0.9786 | model | met |
-| daca_gain_ratio (DACA configuration) | 0.95 to 1.05 | 0.9907 | 0.9960 | 0.9670 | transistors | pending |
+| daca_gain_ratio (DACA configuration) | 0.95 to 1.05 | 0.9907 | 0.9960 | 0.9670 | schematic (block bench) | pending |
+| mocf_pm (input-follower configuration) | 45 deg or more | 65.24 | 61.27 | 68.08 | schematic (block bench) | pending |
+| mocf_inner_pm (inner-follower configuration) | 45 deg or more | 56.49 | 54.46 | 60.89 | schematic (block bench) | pending |
+| cmfb_loop_pm (common-mode-loop configuration) | 45 deg or more | 96.51 | 96.55 | 103.9 | schematic (block bench) | pending |
+| bias_settle (bias configuration) | 30 us or less | 15.67 | 19.09 | 14.90 | schematic (block bench) | pending |
 
 ## Response
 
@@ -212,7 +216,7 @@ The model (model/denbi_model.sv) is a real-number state-space biquad that runs u
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| model_f0 | 3 % or less | 0.08944 | 0.009294 | 0.5304 |
+| model_f0 | 3 % or less | 0.08946 | 0.009295 | 0.5304 |
 | model_f0_ratio | 0.95 to 1.05 | 0.9816 | 0.9794 | 0.9786 |
 | model_q_min | 0.62 or more | 0.7004 | 0.6933 | 0.7139 |
 | model_q_max | 0.80 or less | 0.7289 | 0.7200 | 0.7666 |
@@ -221,7 +225,15 @@ At tt the model reads f0 110.7 kHz at code 0 and 869.2 kHz at code 7 (make model
 
 ## Open rows
 
-- daca:spec:daca_gain_ratio: tool: signoff judges a row on the layout only when every cell of its bench is drawn, and the DACA's bench holds the bias, cmfb and inner-follower cells, which the specification leaves as schematics, so the row stays open on the extracted DACA while its schematic item is met. The own row daca_gain_ratio_drawn of the filter's configuration runs the same bench on the extracted DACA at every corner and stands in (0.991, 0.996 and 0.967 at tt, slow_cold and fast_hot in the clean-clone CI run of b2bffaf)
+- daca:spec:daca_gain_ratio: no layout of the cells around it yet: signoff judges the row on the layout only when every cell of its bench is drawn, and the DACA's bench holds the bias, cmfb and inner-follower cells, which are drawn in a later step, so the row stays open while its schematic item is met. The own row daca_gain_ratio_drawn of the filter's configuration runs the same bench on the extracted DACA at every corner and stands in (0.991, 0.996 and 0.967 at tt, slow_cold and fast_hot in the clean-clone CI run of b9637a4)
+- mocf:spec:mocf_pm: no layout yet: mocf is drawn in a later step, and the row is judged on the layout only once the other cells of its bench (mocf_inner, cmfb, bias) are drawn too; the row is met on the schematic at tt, slow_cold and fast_hot with 65.2, 61.3 and 68.1 deg (clean-clone CI run of b9637a4)
+- mocf_inner:spec:mocf_inner_pm: no layout yet: mocf_inner is drawn in a later step, and the row is judged on the layout only once the other cells of its bench (mocf, cmfb, bias) are drawn too; the row is met on the schematic at tt, slow_cold and fast_hot with 56.5, 54.5 and 60.9 deg (clean-clone CI run of b9637a4)
+- cmfb:spec:cmfb_loop_pm: no layout yet: the cell is drawn in a later step; the row is met on the schematic at tt, slow_cold, fast_hot with 96.5, 96.6 and 103.9 degrees (clean-clone CI run of b9637a4)
+- bias:spec:bias_settle: no layout yet: the cell is drawn in a later step; the row is met on the schematic at tt, slow_cold, fast_hot with 15.7, 19.1 and 14.9 us (clean-clone CI run of b9637a4)
+- daca_bench_input: benches/daca.sp feeds each DACA input through an ideal 10 Mohm resistor and 30 fF capacitor that stand for a follower output, not through the follower cell, so the DACA's row and daca_gain_ratio_drawn are judged with ideal elements between blocks
+- daca_tail_headroom: the DACA amplifier's tail units run at Vds 107 mV against a vdss of 144 mV at slow_cold, code 7 (80 mV with vcm 30 mV low), and the cmfb output stage's source at 125 mV against 172 mV; the operating-point check of vds - vdss is not built yet (figures from DENBI design review, section Review of the built filter)
+- offset_slow_cold: the offset bench's Monte Carlo at slow_cold gives 0.310 uA three-sigma at gain 1 against the specification's 0.3 uA (0.273 uA at gain 8); the offset rows are judged at typical, and own rows at slow_cold are not built yet (figures from DENBI design review, section Review of the built filter)
+- calibration: the start-up calibration of absolute f0 is not built: the trim bank ctrim, the oscillation limiter callim, the comparator calcmp and the controller's search; untrimmed f0 at code 0 spans 72.5 kHz at slow_cold to 171.8 kHz at fast_hot, so 125 kHz to 1 MHz is met only near typical
 - f0_abs (stretch): missed, best 110.6 kHz against 112.5 to 137.5 kHz
 - snr (stretch): missed, best 47.65 dB against 55 dB or more
 
