@@ -37,7 +37,7 @@ The code register denbi_ctrl (SystemVerilog) stores code[2:0] on a rising edge o
 
 ## Electrical characteristics
 
-The figures come from the signoff run (make signoff) of commit b9637a4 (verdicts SIGNOFF PASS for the filter, SIGNOFF OPEN for the DACA configuration, SIGNOFF OPEN for the input-follower configuration, SIGNOFF OPEN for the inner-follower configuration, SIGNOFF OPEN for the common-mode-loop configuration, SIGNOFF OPEN for the bias configuration), read from its report and run folders, and from the model's records of make model. A configuration ends SIGNOFF OPEN while a row of it stands in the pending list below.
+The figures come from the signoff run (make signoff) of commit d09b714 (verdicts SIGNOFF PASS for the filter, SIGNOFF OPEN for the DACA configuration, SIGNOFF OPEN for the input-follower configuration, SIGNOFF OPEN for the inner-follower configuration, SIGNOFF OPEN for the common-mode-loop configuration, SIGNOFF OPEN for the bias configuration), read from its report and run folders, and from the model's records of make model. A configuration ends SIGNOFF OPEN while a row of it stands in the pending list below.
 
 The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst-case-slow values) and fast_hot (ff, 1.32 V, 85 C, best case). The input is a Norton source of 1 Mohm and 1 pF on each pin, each output is loaded with 20 kohm of rppd to vdd/2, and the code lines are driven through sg13g2_buf_1. "Transistors" means the extracted DACA (capacitance only) in both positions with the other cells as schematics. The rows of the other configurations come from each cell's block bench, where the cell is fed by the bias cell and loaded by its next stage as in the filter; those cells are not drawn yet, so the rows stand on the schematics (the DACA extracted where a bench holds it). A row marked pending or missed is not met, and its best figure is given.
 
@@ -234,6 +234,7 @@ At tt the model reads f0 110.7 kHz at code 0 and 869.2 kHz at code 7 (make model
 - daca_tail_headroom: the DACA amplifier's tail units run at Vds 107 mV against a vdss of 144 mV at slow_cold, code 7 (80 mV with vcm 30 mV low), and the cmfb output stage's source at 125 mV against 172 mV; the operating-point check of vds - vdss is not built yet (figures from DENBI design review, section Review of the built filter)
 - offset_slow_cold: the offset bench's Monte Carlo at slow_cold gives 0.310 uA three-sigma at gain 1 against the specification's 0.3 uA (0.273 uA at gain 8); the offset rows are judged at typical, and own rows at slow_cold are not built yet (figures from DENBI design review, section Review of the built filter)
 - calibration: the start-up calibration of absolute f0 is not built: the trim bank ctrim, the oscillation limiter callim, the comparator calcmp and the controller's search; untrimmed f0 at code 0 spans 72.5 kHz at slow_cold to 171.8 kHz at fast_hot, so 125 kHz to 1 MHz is met only near typical
+- function_tt_text: the locked row function_tt and the DENBI architecture (section Verification) describe the function bench with a 20 kHz tone; the bench uses 250 kHz, where the codes differ (DENBI design review, section Review of the built filter, finding 25), and the locked limits are copied unchanged, so the row's text stays wrong until the lock and the architecture are reissued
 - f0_abs (stretch): missed, best 110.6 kHz against 112.5 to 137.5 kHz
 - snr (stretch): missed, best 47.65 dB against 55 dB or more
 
