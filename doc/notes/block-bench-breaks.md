@@ -11,6 +11,6 @@ Each block bench of the four cell configurations was run once on a broken copy o
 | bias (bias_settle, 30 us or less) | 100 pF on vbnc | no value at any corner: vbnc ends 1.78% from its operating point at 100 us, and the post step exits 1, so the check fails | 15.7, 19.1, 14.9 us |
 | bias, first try | start-up device Msu removed | 15.7, 19.1, 14.9 us: passes | |
 
-With 2 pF the sense pole of the cmfb (about 10 Mohm of rhigh string) still lies below the loops' crossings by too little to cost 45 degrees; 20 pF brings it down to the crossing.
+The midpoint sees the two 10 Mohm rhigh sense strings in parallel, about 5 Mohm. With 2 pF that makes a pole near 16 kHz, among the four loops' crossings of 2.3 to 37 kHz, which costs about 15 degrees; with 20 pF the pole is near 1.6 kHz, below every crossing, and costs about 60 degrees.
 
 Removing Msu, the device that pulls vbnc up from iref, leaves every line's settling unchanged in this bench. The cascode lines are made from vbn by mirrors (Ms1 into the vbpc diode, Mkp2 into the vbnc diode), so with the reference on there is no zero-current state for Msu to leave, and the bench's supply ramp does not need it. Whether the cell needs Msu at all (a reference that starts after the supply, or a slower ramp) is not judged by any bench yet; the sizes of the bias cell are settled before it is drawn.
