@@ -201,7 +201,7 @@ The built filter was reviewed from its netlists, benches, waveforms and runs at 
      - The DACA's configuration stays open until the bias, cmfb and inner-follower cells of its bench are drawn.
      - medium
      - The four cells have their configurations with their locked rows (mocf_pm, mocf_inner_pm, cmfb_loop_pm, bias_settle), each on a bench of kit devices and the project's cells, judged on the schematic until the cells are drawn in a later step. The clean-clone CI run of b9637a4 gave 65.2, 61.3 and 68.1 deg (mocf_pm), 56.5, 54.5 and 60.9 deg (mocf_inner_pm), 96.5, 96.6 and 103.9 deg (cmfb_loop_pm) and 15.7, 19.1 and 14.9 us (bias_settle) at tt, slow_cold and fast_hot.
-     - signoff/mocf.toml, mocf_inner.toml, cmfb.toml and bias.toml; their layout items in signoff/pending
+     - signoff/mocf.toml, mocf_inner.toml, cmfb.toml and bias.toml; their layout items in signoff/pending; each bench run once with its cell broken, and failing (note on the block benches with their cell broken)
    * - 30
      - The stretch SNR row is missed at 46.9 to 47.6 dB.
      - low
