@@ -166,7 +166,7 @@ The first circuit was reviewed from its netlists, benches and CI waveforms, and 
 Review of the built filter and of the calibration plan
 -------------------------------------------------------
 
-The built filter was reviewed from its netlists, benches, waveforms and runs at corners outside the signoff set, and the calibration plan by a further reading (DENBI design review, sections Review of the built filter and Review of the calibration plan). Rows 25, 27, 28 and 38 are built. The others stay open, each with its row in signoff/pending, until the step that builds its fix.
+The built filter was reviewed from its netlists, benches, waveforms and runs at corners outside the signoff set, and the calibration plan by a further reading (DENBI design review, sections Review of the built filter and Review of the calibration plan). Rows 25, 27, 28, 38 and 39 are built. The others stay open, each with its row in signoff/pending, until the step that builds its fix.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,8 @@ The built filter was reviewed from its netlists, benches, waveforms and runs at 
      - medium
      - The Makefile keeps TEMP from the recipes' environment and checks that it is a number (note on set-up with a system Python).
      - make test, which runs make model with CORNER, VDD and TEMP given (passed in the clean-clone CI run of b9637a4)
+   * - 39
+     - README and datasheet omitted that each input needs 1 pF, called offset_gain1 met despite its slow_cold miss, and overstated the untrimmed f0 range.
+     - medium
+     - Both state the three points (note on the input source capacitance).
+     - README and datasheet

@@ -1,6 +1,6 @@
 # DENBI
 
-DENBI is a fully differential, current-mode, second-order universal filter for the IHP SG13G2 process (ihp-sg13g2 PDK). It sits between the current-output sensor interface of a low-power microcontroller and its ADC. It takes a differential input current of up to 1 uA peak and returns low-pass, band-pass and high-pass output currents. A 3-bit code sets both digitally adjustable current amplifiers (DACAs) to the gain A = 1 + code, so f0 steps from 125 kHz to 1 MHz while Q stays at 0.707. The supply is 1.08 V to 1.32 V, the temperature range is -40 C to 85 C, and no figure is trimmed.
+DENBI is a fully differential, current-mode, second-order universal filter for the IHP SG13G2 process (ihp-sg13g2 PDK). It sits between the current-output sensor interface of a low-power microcontroller and its ADC. It takes a differential input current of up to 1 uA peak and returns low-pass, band-pass and high-pass output currents. A 3-bit code sets both digitally adjustable current amplifiers (DACAs) to the gain A = 1 + code, so f0 steps in proportion to A (110.6 kHz to 868.5 kHz at tt, untrimmed, and with the corners as the datasheet's Absolute f0 range gives) while Q stays near 0.707. The supply is 1.08 V to 1.32 V, the temperature range is -40 C to 85 C, and no figure is trimmed.
 
 The filter is the two-DACA signal-flow-graph biquad of L. Langhammer and J. Jerabek ("Fully Differential Universal Current-Mode Frequency Filters Based on Signal-Flow Graphs Method", section III.B), with both DACAs at the inputs of the integrators, so the voltage on a state node at f0 does not depend on the code.
 
@@ -41,7 +41,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit b9637a4 (
 | q_min_mc, q_max_mc (30 samples) | 0.62 to 0.80 | | 0.679 to 0.736, all 30 samples | | met, extracted |
 | thd | -40 dB or less | -65.3 dB | -59.9 dB | -63.2 dB | met, extracted |
 | thd_headroom (own row) | -40 dB or less | | -50.3 dB | | met, extracted |
-| offset_gain1 (3 sigma, 30 samples) | 0.3 uA or less | 0.261 uA | | | met, extracted |
+| offset_gain1 (3 sigma, 30 samples) | 0.3 uA or less | 0.261 uA | | | met at tt; missed at slow_cold (0.310 uA), open |
 | offset_gain8 (3 sigma, 30 samples) | 0.3 uA or less | 0.229 uA | | | met, extracted |
 | power | 1.5 mW or less | 1.109 mW | | | met, extracted |
 | function_tt (250 kHz tone, code 0 to 7 through denbi_ctrl) | 1.0 dB or less | 0.05 dB | | | met, extracted |
@@ -93,7 +93,7 @@ make setup installs the system packages it needs with apt and the Python package
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | in | differential input current, held near vcm |
+| inp, inn | in | differential input current, held near vcm, and needs 1 pF to vss on each pin, the source's own or a capacitor added beside it (the characterised value) |
 | lpp, lpn | out | low-pass output current, counted into the pins |
 | bpp, bpn | out | band-pass output current |
 | hpp, hpn | out | high-pass output current |

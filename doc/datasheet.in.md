@@ -25,7 +25,7 @@ Output currents are counted into the pins, so LP is +1 at DC. f0 is read where t
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | in | differential input current, held near vcm |
+| inp, inn | in | differential input current, held near vcm, and needs 1 pF to vss on each pin, the source's own or a capacitor added beside it (the characterised value) |
 | lpp, lpn | out | low-pass output current |
 | bpp, bpn | out | band-pass output current |
 | hpp, hpn | out | high-pass output current |
@@ -39,9 +39,11 @@ The code register denbi_ctrl (SystemVerilog) stores code[2:0] on a rising edge o
 
 {{run}}
 
-The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst-case-slow values) and fast_hot (ff, 1.32 V, 85 C, best case). The input is a Norton source of 1 Mohm and 1 pF on each pin, each output is loaded with 20 kohm of rppd to vdd/2, and the code lines are driven through sg13g2_buf_1. "Transistors" means the extracted DACA (capacitance only) in both positions with the other cells as schematics. The rows of the other configurations come from each cell's block bench, where the cell is fed by the bias cell and loaded by its next stage as in the filter; those cells are not drawn yet, so the rows stand on the schematics (the DACA extracted where a bench holds it). A row marked pending or missed is not met, and its best figure is given.
+The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst-case-slow values) and fast_hot (ff, 1.32 V, 85 C, best case). The input is a Norton source of 1 Mohm and 1 pF on each pin. The input followers' regulating loop relies on that capacitance, and with a source of far less capacitance, such as an interface wired close by on the same die, it oscillates. Each output is loaded with 20 kohm of rppd to vdd/2, and the code lines are driven through sg13g2_buf_1. "Transistors" means the extracted DACA (capacitance only) in both positions with the other cells as schematics. The rows of the other configurations come from each cell's block bench, where the cell is fed by the bias cell and loaded by its next stage as in the filter; those cells are not drawn yet, so the rows stand on the schematics (the DACA extracted where a bench holds it). A row marked pending or missed is not met, and its best figure is given.
 
 {{characteristics}}
+
+The offset rows are judged at tt. At slow_cold the gain-1 offset misses the specification's 0.3 uA (0.310 uA three-sigma of 30 samples), an open row, and gain 8 reads 0.273 uA there.
 
 ## Response
 
