@@ -25,7 +25,7 @@ Output currents are counted into the pins, so LP is +1 at DC. f0 is read where t
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | in | differential input current, held near vcm |
+| inp, inn | in | differential input current, held near vcm, and needs 1 pF to vss on each pin, the source's own or a capacitor added beside it (the characterised value) |
 | lpp, lpn | out | low-pass output current |
 | bpp, bpn | out | band-pass output current |
 | hpp, hpn | out | high-pass output current |
@@ -37,9 +37,9 @@ The code register denbi_ctrl (SystemVerilog) stores code[2:0] on a rising edge o
 
 ## Electrical characteristics
 
-The figures come from the signoff run (make signoff) of commit d09b714 (verdicts SIGNOFF PASS for the filter, SIGNOFF OPEN for the DACA configuration, SIGNOFF OPEN for the input-follower configuration, SIGNOFF OPEN for the inner-follower configuration, SIGNOFF OPEN for the common-mode-loop configuration, SIGNOFF OPEN for the bias configuration), read from its report and run folders, and from the model's records of make model. A configuration ends SIGNOFF OPEN while a row of it stands in the pending list below.
+The figures come from the signoff run (make signoff) of commit c441bbb (verdicts SIGNOFF PASS for the filter, SIGNOFF OPEN for the DACA configuration, SIGNOFF OPEN for the input-follower configuration, SIGNOFF OPEN for the inner-follower configuration, SIGNOFF OPEN for the common-mode-loop configuration, SIGNOFF OPEN for the bias configuration), read from its report and run folders, and from the model's records of make model. A configuration ends SIGNOFF OPEN while a row of it stands in the pending list below.
 
-The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst-case-slow values) and fast_hot (ff, 1.32 V, 85 C, best case). The input is a Norton source of 1 Mohm and 1 pF on each pin, each output is loaded with 20 kohm of rppd to vdd/2, and the code lines are driven through sg13g2_buf_1. "Transistors" means the extracted DACA (capacitance only) in both positions with the other cells as schematics. The rows of the other configurations come from each cell's block bench, where the cell is fed by the bias cell and loaded by its next stage as in the filter; those cells are not drawn yet, so the rows stand on the schematics (the DACA extracted where a bench holds it). A row marked pending or missed is not met, and its best figure is given.
+The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst-case-slow values) and fast_hot (ff, 1.32 V, 85 C, best case). The input is a Norton source of 1 Mohm and 1 pF on each pin. The input followers' regulating loop relies on that capacitance, and with a source of far less capacitance, such as an interface wired close by on the same die, it oscillates. Each output is loaded with 20 kohm of rppd to vdd/2, and the code lines are driven through sg13g2_buf_1. "Transistors" means the extracted DACA (capacitance only) in both positions with the other cells as schematics. The rows of the other configurations come from each cell's block bench, where the cell is fed by the bias cell and loaded by its next stage as in the filter; those cells are not drawn yet, so the rows stand on the schematics (the DACA extracted where a bench holds it). A row marked pending or missed is not met, and its best figure is given.
 
 | row | limit | tt | slow_cold | fast_hot | from | status |
 |---|---|---|---|---|---|---|
@@ -78,6 +78,8 @@ The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resisto
 | mocf_inner_pm (inner-follower configuration) | 45 deg or more | 56.49 | 54.46 | 60.89 | schematic (block bench) | pending |
 | cmfb_loop_pm (common-mode-loop configuration) | 45 deg or more | 96.51 | 96.55 | 103.9 | schematic (block bench) | pending |
 | bias_settle (bias configuration) | 30 us or less | 15.67 | 19.09 | 14.90 | schematic (block bench) | pending |
+
+The offset rows are judged at tt. At slow_cold the gain-1 offset misses the specification's 0.3 uA (0.310 uA three-sigma of 30 samples), an open row, and gain 8 reads 0.273 uA there.
 
 ## Response
 
@@ -235,6 +237,7 @@ At tt the model reads f0 110.7 kHz at code 0 and 869.2 kHz at code 7 (make model
 - offset_slow_cold: the offset bench's Monte Carlo at slow_cold gives 0.310 uA three-sigma at gain 1 against the specification's 0.3 uA (0.273 uA at gain 8); the offset rows are judged at typical, and own rows at slow_cold are not built yet (figures from DENBI design review, section Review of the built filter)
 - calibration: the start-up calibration of absolute f0 is not built: the trim bank ctrim, the oscillation limiter callim, the comparator calcmp and the controller's search; untrimmed f0 at code 0 spans 72.5 kHz at slow_cold to 171.8 kHz at fast_hot, so 125 kHz to 1 MHz is met only near typical
 - function_tt_text: the locked row function_tt and the DENBI architecture (section Verification) describe the function bench with a 20 kHz tone; the bench uses 250 kHz, where the codes differ (DENBI design review, section Review of the built filter, finding 25), and the locked limits are copied unchanged, so the row's text stays wrong until the lock and the architecture are reissued
+- schematic_view: only the ac bench has been run on the schematics (signoff sim of the ac bench with --schematic at tt on the working tree of aff2858); the other filter benches on the schematics and the datasheet's table of schematic beside extracted figures are not built (DENBI design review, section Review of the built filter, finding 37)
 - f0_abs (stretch): missed, best 110.6 kHz against 112.5 to 137.5 kHz
 - snr (stretch): missed, best 47.65 dB against 55 dB or more
 
