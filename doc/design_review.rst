@@ -228,7 +228,7 @@ The built filter was reviewed from its netlists, benches, waveforms and runs at 
      - The Makefile keeps TEMP from the recipes' environment and checks that it is a number (note on set-up with a system Python).
      - make test, which runs make model with CORNER, VDD and TEMP given (passed in the clean-clone CI run of b9637a4)
    * - 39
-     - README and datasheet omitted that each input needs 1 pF, called offset_gain1 met despite its slow_cold miss, and overstated the untrimmed f0 range.
+     - README and datasheet omitted each input's 1 pF, called offset_gain1 met despite its slow_cold miss, and overstated untrimmed f0.
      - medium
      - Both state the three points (note on the input source capacitance).
-     - README and datasheet
+     - README; datasheet of the CI run of c441bbb

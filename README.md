@@ -64,7 +64,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit b9637a4 (
 | f0_abs (stretch) | 112.5 to 137.5 kHz | 110.6 kHz | | | missed |
 | snr (stretch, estimate from .noise) | 55 dB or more | 47.0 dB | 47.6 dB | 46.9 dB | missed |
 
-The rows of the four block configurations come from block benches (benches/blocks) in which the cell is fed by the bias cell, the bias by the Norton reference, and loaded by its next stage as in the filter; those cells are still schematics. The five planted faults each fail their item in the same run: the swapped code bits of DACA1 fail f0_ratio, code lines of both DACAs held at 0 fail function_tt, the half-size N2 capacitor fails model_q_max (the model takes C2 from the core), the dropped load strobe fails logic_bench, and a DACA unit wired to the wrong bit fails the DACA's LVS. `make grid` (outside CI) runs the ac bench at codes 0 and 7 over all 45 combinations of the five process corners, 1.08, 1.2 and 1.32 V and -40, 27 and 85 C; on b9637a4 (the extracted DACA, the other cells as schematics) every combination solved directly, with f0 ratios of 0.967 to 0.984 and Q of 0.692 to 0.783 (table in the note on the operating point over the whole range).
+The slow_cold offset of offset_gain1 (0.310 uA) comes from the offset bench's Monte Carlo at slow_cold with the DACA extracted and the other cells as schematics, in the DENBI design review (section Review of the built filter), not from the run above. The rows of the four block configurations come from block benches (benches/blocks) in which the cell is fed by the bias cell, the bias by the Norton reference, and loaded by its next stage as in the filter; those cells are still schematics. The five planted faults each fail their item in the same run: the swapped code bits of DACA1 fail f0_ratio, code lines of both DACAs held at 0 fail function_tt, the half-size N2 capacitor fails model_q_max (the model takes C2 from the core), the dropped load strobe fails logic_bench, and a DACA unit wired to the wrong bit fails the DACA's LVS. `make grid` (outside CI) runs the ac bench at codes 0 and 7 over all 45 combinations of the five process corners, 1.08, 1.2 and 1.32 V and -40, 27 and 85 C; on b9637a4 (the extracted DACA, the other cells as schematics) every combination solved directly, with f0 ratios of 0.967 to 0.984 and Q of 0.692 to 0.783 (table in the note on the operating point over the whole range).
 
 The drawn DACA passes DRC, LVS and extraction (`make drc`, `make lvs`, `make pex`).
 

@@ -43,7 +43,7 @@ The corners are tt (typical, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resisto
 
 {{characteristics}}
 
-The offset rows are judged at tt. At slow_cold the gain-1 offset misses the specification's 0.3 uA (0.310 uA three-sigma of 30 samples), an open row, and gain 8 reads 0.273 uA there.
+The offset rows are judged at tt. At slow_cold the gain-1 offset misses the specification's 0.3 uA (0.310 uA three-sigma of 30 samples), an open row, and gain 8 reads 0.273 uA there. These two figures come from the offset bench's Monte Carlo at slow_cold with the DACA extracted and the other cells as schematics, in the DENBI design review (section Review of the built filter), not from the signoff run above.
 
 ## Response
 

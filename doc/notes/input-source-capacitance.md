@@ -2,7 +2,7 @@
 
 CF1's regulating loop has X1 as its dominant pole, and the capacitance on X1 is mostly the source's. The amplifier was sized for the 1 pF of the characterised Norton source (note on CF1 bandwidth bought with tail current), so the loop loses its margin as the capacitance on the input pin falls. Every bench of the project carries that 1 pF, so no bench showed it, and neither the README nor the datasheet said that the capacitance is a condition of use.
 
-The figures come from transient and loop-gain runs of the whole filter at tt with the source capacitance lowered, made when the documents were reviewed. Their decks were not kept in the repository and were not run again for this note. The filter was at code 0 with the outputs loaded by 20 kohm of rppd to vdd/2, the 10 uA reference and the code lines through sg13g2_buf_1, and a 20 nA differential step was applied to the Norton source of 1 Mohm.
+The figures come from transient and loop-gain runs of the whole filter at tt with the source capacitance lowered, made when the documents were reviewed. Their decks were not kept in the repository and were not run again for this note. For the step, the filter was at code 0 with the outputs loaded by 20 kohm of rppd to vdd/2, the 10 uA reference and the code lines through sg13g2_buf_1, and a 20 nA differential step was applied to the Norton source of 1 Mohm.
 
 | capacitance on each input pin | response to the step |
 |---|---|
